@@ -1,0 +1,129 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by reviewers who had no part in it, from the
+requirements and the plan alone. Each row below is a fault that a concrete case showed, with the fix
+and the run that covers it. No limit of the specification was eased for any of them.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - In test mode only the front MDAC saw the ladder taps while the flash still read VIN, so at
+       T14/T2 the flash gave Df = 0, the residue clipped and the gain search ran to its end.
+     - blocks
+     - ``input_mux`` selects VIN, T8/T8 or T14/T2 ahead of both the flash and the front MDAC.
+     - ``trim`` bench, which fails unless every gain-search conversion has Df = 3.
+   * - R2
+     - One LSB of code at +0.6 V is 2.67 LSB of gain error, so a search resolved to 1 LSB ended
+       1.9 to 3.7 LSB off.
+     - misses trim_gain
+     - Three more RSD cycles in test mode give x to 1/8 LSB (FINE[2:0]); the gain search targets
+       x(T14/T2) - x(T8) = 384 and keeps the nearer final code.
+     - ``trim_gain``; ``tests/test_search.py`` with the step 2% low and 5% high.
+   * - R3
+     - Finite front OTA gain leaves a step of 128/(A beta) LSB at each front transition.
+     - misses trim_gain, code_error
+     - Front OTA designed for 72 dB at typical over +/-0.3 V swing.
+     - ``front_ota_gain``, ``trim_gain``.
+   * - R4
+     - An offset DAC switched to VR2 changes its step when the later Ref2 trim moves VR2.
+     - misses trim_offset
+     - The offset DAC switches between ladder taps, each bit one 13 fF sub-unit over a doubling tap
+       span, so its step is a ratio of like capacitors times a ladder ratio.
+     - ``trim_offset``.
+   * - R5
+     - 20 mV in series with the OTA inputs is more than 20 mV at the converter input, and the range
+       fell short.
+     - misses trim_offset
+     - The trim bench injects at the ``input_mux`` outputs; natural offset budgeted at 8 mV.
+     - ``trim`` bench, ``front_offset_spread``.
+   * - R6
+     - A trim DAC fed from the constant-gm bias into a poly resistor has a step that follows
+       1/(mobility R), 0.098% at slow.
+     - misses trim_gain
+     - Ref2's unit current is (VREFP - VREFN) across like resistors, copied by mirrors.
+     - ``ref2_trim_step`` at every corner, ``ref2_error_spread``.
+   * - R7
+     - Reference fed through 100 ohm drops 1.8 mV across the ladder and Ref2 currents.
+     - misses trim_gain
+     - Every bench feeds VREFP and VREFN from 1 ohm with 100 nF at the pin and prints their currents.
+     - ``trim`` bench (``iref_p_ua``, ``iref_n_ua``).
+   * - R8
+     - At ss, -40 C a standard PMOS pair leaves no room for its tail.
+     - blocks
+     - pfet_01v8_lvt input pairs with the well on the source; Ref2 inputs at about 0.44 V; top
+       plates sampled at T6 and T3.
+     - ``tail_headroom_mv`` of ``front_ota_ac``, ``rsd_ota_ac`` and ``ref2_ac`` at slow.
+   * - R9
+     - A switched-capacitor CMFB node with no DC path took 22 cycles to settle after power-up.
+     - can block the trim rows
+     - The CMFB control node is preset to its bias replica in every hold, and the controller holds
+       both amplifiers while RESET_N is low.
+     - ``cm_startup``.
+   * - R10
+     - An amplifier left open while its capacitors sample rails, so the next amplify phase starts
+       from a 2.1 V step.
+     - misses front_settle
+     - Outputs are shorted and held at the T7 level whenever the amplifier is idle.
+     - ``front_settle`` from the held state.
+   * - R11
+     - Only capacitor matching was budgeted for DNL.
+     - misses dnl_yield
+     - DNL budget of 0.5 LSB split over front gain, unit ratio and Ref2 residual.
+     - ``dnl_yield`` (model, not built yet), ``ref2_residual``.
+   * - R12
+     - A trim driven by the controller in one transient would take 56 to 117 minutes a corner.
+     - blocks CI
+     - Each search step is its own test-mode conversion from the reset state, driven through the
+       trim pins from Python; the final conversions run in parallel.
+     - CI wall time printed by ``.ci/run``.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Idle amplifier outputs held on ladder tap T7 push their common-mode current into the ladder
+       and tilt the T14/T2 pair by 2.5 mV per uA, which the trim turns into gain error.
+     - misses trim_gain under mismatch
+     - The hold level, VCMREF and the top-plate levels come from a second resistor string in
+       ``ladder``, so no amplifier current enters the calibration taps.
+     - ``ladder_taps``; ``trim`` bench.
+   * - S2
+     - The gain search compares single readings, so noise enters the gain error 2.7 times magnified,
+       and the budget left it out.
+     - misses trim_gain at yield
+     - Not built yet: the model must carry the noise, run the search with it and gate gain error
+       after trim.
+     - Listed in ``signoff/pending`` until the model exists.
+   * - S3
+     - No mismatch run measures the capacitor ratios that set DNL, so the model would run on a
+       budgeted sigma.
+     - misses dnl_yield at yield
+     - Not built yet: a seeded deck of DAC steps and unit ratios, half units included, feeding the
+       model.
+     - Listed in ``signoff/pending``.
+   * - S4
+     - Trim codes could not be read out, and nothing chose the tap pair from the pins.
+     - blocks production trim
+     - CAL_SEL[1:0] selects the tap pair or the input in test mode, TRIM_OFFSET_Q and TRIM_REF_Q
+       read the registers back, and TRIM_LOAD writes them with CAL low or high.
+     - ``logic`` bench (trim registers), ``trim`` bench.

@@ -1,0 +1,1 @@
+"""kunpipe converter model and benches."""

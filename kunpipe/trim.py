@@ -1,0 +1,203 @@
+"""Trim bench: offset and gain searches on the transistor-level converter, then eight conversions."""
+
+import math
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from kunpipe import correction, search, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+PARENTS = ["netlist/flash.spice", "netlist/front_mdac.spice", "netlist/rsd_stage.spice", "netlist/kunpipe.spice"]
+INPUTS = [-0.75, -0.42, -0.21, -0.04, 0.05, 0.23, 0.44, 0.75]
+LSB = 1.6 / 1024
+INJECTED_OFFSET = 0.020
+INJECTED_VR2 = 0.03
+
+# Timing of one conversion: the first clock edge starts c0, CODE is published one cycle
+# after the last decision (c6 in normal mode, c7 in test mode)
+FIRST_EDGE = 50e-9
+PUBLISHED = {False: 6, True: 7}
+
+PINS = ["code9", "code8", "code7", "code6", "code5", "code4", "code3", "code2", "code1", "code0", "fine2", "fine1", "fine0"]
+FLASH = ["q1", "q2", "q3", "q4", "q5", "q6"]
+
+
+def trim_netlist():
+    """The top level with 20 mV in series with the input_mux outputs and Ref2's output raised by 3%."""
+    text = "\n".join((ROOT / name).read_text() for name in PARENTS)
+    text, muxes = re.subn(r"(?im)^(XMUX\s.*?)\bAINP\s+AINN\b", r"\1AINP_MUX AINN_MUX", text)
+    text, refs = re.subn(r"(?im)^(XREF2\s+VREFP\s+VREFN\s+)VR2\b", r"\1VR2_REF2", text)
+    if muxes != 1 or refs != 1:
+        raise spice.SimulationError("the top level has no single XMUX and XREF2 to inject errors into")
+    injection = "\n".join([
+        "* Injected errors of the trim bench",
+        f"VINJP AINP AINP_MUX {INJECTED_OFFSET / 2}",
+        f"VINJN AINN AINN_MUX {-INJECTED_OFFSET / 2}",
+        f"VINJR VR2 VR2_REF2 {{{INJECTED_VR2}*(vrefp-vrefn)}}",
+        ".ends kunpipe",
+    ])
+    text, ends = re.subn(r"(?im)^\.ends\s+kunpipe\s*$", injection, text)
+    if ends != 1:
+        raise spice.SimulationError("the top level has no .ends kunpipe")
+    return re.sub(r'sim_args=\["[^"]*"\]', 'sim_args=["./controller.vvp"]', text)
+
+
+def level(name, volts, at=2e-9):
+    """A pin driven from 0 V to its level with a 1 ns edge, so the controller sees an event."""
+    return f"V{name} {name} 0 pwl(0 0 {at:g} 0 {at + 1e-9:g} {volts})"
+
+
+def bits(name, value, width):
+    return [level(f"{name}{bit}", "{vdd}" if value >> bit & 1 else 0) for bit in reversed(range(width))]
+
+
+def conversion_deck(header, cells, top, volts, offset_code, ref_code, test, select):
+    """One conversion from the reset state. select: 0 input, 1 mid tap, 2 gain taps."""
+    cal_sel = {0: 3, 1: 1, 2: 2}[select]
+    stop = FIRST_EDGE + PUBLISHED[test] * 1e-6 + 150e-9
+    probe = stop - 50e-9
+    flash_at = FIRST_EDGE + 0.75e-6
+    lines = [
+        "* kunpipe trim step",
+        f'.include "{header}"',
+        f'.include "{cells}"',
+        f'.include "{top}"',
+        "",
+        "* Supplies, references from 1 ohm with 100 nF at the pins, input from 50 ohm",
+        "VDDA vdda 0 {vdd}",
+        "VDDD vddd 0 {vdd}",
+        "VREFP vrefp_source 0 {vrefp}",
+        "RREFP vrefp_source vrefp 1",
+        "CREFP vrefp 0 100n",
+        "VREFN vrefn_source 0 {vrefn}",
+        "RREFN vrefn_source vrefn 1",
+        "CREFN vrefn 0 100n",
+        f"VINP vinp_source 0 {{vcm+{volts / 2}}}",
+        "RINP vinp_source vinp 50",
+        f"VINN vinn_source 0 {{vcm-{volts / 2}}}",
+        "RINN vinn_source vinn 50",
+        "",
+        "* Pins: a reset pulse, then the trim codes load and conversions start",
+        f"VCLK clk 0 pulse(0 {{vdd}} {FIRST_EDGE:g} 1n 1n 499n 1u)",
+        "VRESET_N reset_n 0 pwl(0 {vdd} 1n {vdd} 2n 0 10n 0 11n {vdd})",
+        level("start", "{vdd}", 3e-9),
+        level("cal", "{vdd}" if test else 0),
+        *bits("cal_sel", cal_sel, 2),
+        *bits("trim_offset", offset_code, 6),
+        *bits("trim_ref", ref_code, 6),
+        "VTRIM_LOAD trim_load 0 pwl(0 0 20n 0 21n {vdd})",
+        "",
+        "XDUT vdda 0 vddd 0 vinp vinn vrefp vrefn clk reset_n start cal cal_sel1 cal_sel0",
+        "+ trim_offset5 trim_offset4 trim_offset3 trim_offset2 trim_offset1 trim_offset0",
+        "+ trim_ref5 trim_ref4 trim_ref3 trim_ref2 trim_ref1 trim_ref0 trim_load",
+        "+ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 fine2 fine1 fine0 done cal_done",
+        "+ tq5 tq4 tq3 tq2 tq1 tq0 rq5 rq4 rq3 rq2 rq1 rq0 kunpipe",
+        "",
+        ".option method=gear reltol=1e-4",
+        f".tran 1n {stop:g}",
+        *(f".meas tran {pin} find v({pin}) at={probe:g}" for pin in PINS),
+        *(f".meas tran {node} find v(xdut.{node}) at={flash_at:g}" for node in FLASH),
+        f".meas tran iref_p avg i(VREFP) from={FIRST_EDGE:g} to={probe:g}",
+        f".meas tran iref_n avg i(VREFN) from={FIRST_EDGE:g} to={probe:g}",
+        ".control",
+        "set num_threads=1",
+        "run",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+class Bench:
+    def __init__(self, folder, header, cells, vdd):
+        self.folder = Path(folder)
+        self.header = header
+        self.cells = cells
+        self.vdd = vdd
+        self.count = 0
+        self.top = self.folder / "kunpipe_trim.spice"
+        self.top.write_text(trim_netlist())
+        self.vvp = ROOT / "build" / "rtl" / "controller.vvp"
+        if not self.vvp.is_file():
+            raise spice.SimulationError(f"{self.vvp} is missing; run make first")
+
+    def convert(self, volts, offset_code, ref_code, test, select, name=None):
+        self.count += 1
+        name = name or f"step{self.count:02d}"
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        link = folder / "controller.vvp"
+        if not link.exists():
+            link.symlink_to(self.vvp)
+        deck = conversion_deck(self.header, self.cells, self.top, volts, offset_code, ref_code, test, select)
+        values = spice.run(deck, folder, PINS + FLASH + ["iref_p", "iref_n"])
+        logic = {key: int(value > self.vdd / 2) for key, value in values.items() if key in PINS + FLASH}
+        code = sum(logic[f"code{bit}"] << bit for bit in range(10))
+        fine = sum(logic[f"fine{bit}"] << bit for bit in range(3)) if test else None
+        result = {
+            "code": code,
+            "x": correction.x_from_pins(code, fine),
+            "flash_digit": sum(logic[node] for node in FLASH) - 3,
+            "iref_p": -values["iref_p"],
+            "iref_n": values["iref_n"],
+        }
+        print(f"{name}: {volts:+.3f} V select {select} offset {offset_code} ref {ref_code} -> code {code}"
+              f" x {result['x']:.4f} Df {result['flash_digit']}", flush=True)
+        return result
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    bench = Bench(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]))
+
+    # Search the offset DAC at the mid tap, Ref2 at mid code
+    offset_code, readings = search.offset_search(lambda code: bench.convert(0.0, code, 32, True, 1)["x"])
+    x_mid = readings[offset_code]
+    print(f"offset search: code {offset_code}, x {x_mid:.4f}", flush=True)
+
+    # Search Ref2 at T14/T2, where every flash digit must be 3
+    flash_digits = []
+
+    def convert_gain(code):
+        result = bench.convert(0.0, offset_code, code, True, 2)
+        flash_digits.append(result["flash_digit"])
+        return result["x"]
+
+    ref_code, spans = search.gain_search(convert_gain, x_mid)
+    print(f"gain search: code {ref_code}, span {spans[ref_code]:.4f}", flush=True)
+    if set(flash_digits) != {3}:
+        print(f"flash digits at T14/T2 were {sorted(set(flash_digits))}, not 3", flush=True)
+        return 1
+
+    # Convert the eight inputs, the mid tap and full scale in parallel with the codes found
+    jobs = [(volts, False, 0, f"input{index}") for index, volts in enumerate(INPUTS)]
+    jobs += [(-0.75, True, 0, "fine_low"), (0.75, True, 0, "fine_high"), (0.0, True, 1, "fine_mid")]
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        done = list(pool.map(lambda job: bench.convert(job[0], offset_code, ref_code, job[1], job[2], job[3]), jobs))
+    results = {job[3]: result for job, result in zip(jobs, done)}
+
+    errors = [abs(results[f"input{index}"]["code"] - correction.ideal_code(volts)) for index, volts in enumerate(INPUTS)]
+    span = results["fine_high"]["x"] - results["fine_low"]["x"]
+    figures = {
+        "offset_lsb": abs(results["fine_mid"]["x"] - 512),
+        "gain_error_lsb": abs(span / 960 - 1) * 1024,
+        "code_error_lsb": max(errors),
+        "offset_code": offset_code,
+        "ref_code": ref_code,
+        "flash_digit_gain": min(flash_digits),
+        "iref_p_ua": max(result["iref_p"] for result in done) * 1e6,
+        "iref_n_ua": max(result["iref_n"] for result in done) * 1e6,
+        "conversions": bench.count,
+    }
+    for index, volts in enumerate(INPUTS):
+        print(f"input {volts:+.2f} V: code {results[f'input{index}']['code']}, ideal {correction.ideal_code(volts)}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0 if all(math.isfinite(value) for value in figures.values()) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

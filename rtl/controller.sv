@@ -1,0 +1,211 @@
+// kunpipe controller
+`timescale 1ns/1ps
+
+module controller (
+    input  logic       clk,
+    input  logic       reset_n,
+    input  logic       start,
+    input  logic       cal,
+    input  logic [1:0] cal_sel,
+    input  logic [5:0] trim_offset,
+    input  logic [5:0] trim_ref,
+    input  logic       trim_load,
+    input  logic [5:0] flash,
+    input  logic       rsd_hi,
+    input  logic       rsd_lo,
+    input  logic       final_q,
+    output logic [9:0] code,
+    output logic [2:0] fine,
+    output logic       done,
+    output logic       cal_done,
+    output logic [5:0] offset_x,
+    output logic [5:0] ref_x,
+    output logic       sel_in_n,
+    output logic       sel_mid,
+    output logic       sel_gain,
+    output logic       c0p,
+    output logic       c1p,
+    output logic       c0n,
+    output logic       ra_amp1,
+    output logic       rb_smp1,
+    output logic       ra_smpr2,
+    output logic       rb_amp2,
+    output logic       amp_r,
+    output logic       run_p
+);
+
+    // Every output is 0 in reset, which is also what the simulator holds before
+    // the first event, so the operating point is the idle state. Trim codes are
+    // therefore stored exclusive-or 32 and mid-scale is all zeros.
+
+    logic       busy, test;
+    logic [3:0] cycle;
+    logic       stop_n;
+
+    logic signed [2:0] df;
+    logic signed [1:0] d1, d2, d3, d4, d5, d6, d7, d8, d9, d10;
+    logic              bit_normal, bit_test;
+
+    // Sequence conversions of 10 cycles
+    logic       busy_next;
+    logic [3:0] cycle_next;
+    logic       test_next;
+
+    always_comb begin
+        busy_next  = busy;
+        cycle_next = cycle;
+        test_next  = test;
+        if (busy && cycle != 4'd9) begin
+            cycle_next = cycle + 4'd1;
+        end else if (start) begin
+            busy_next  = 1'b1;
+            cycle_next = 4'd0;
+            test_next  = cal;
+        end else begin
+            busy_next  = 1'b0;
+        end
+    end
+
+    function automatic logic in_cycles(input logic on, input logic [3:0] at, input logic [3:0] first, input logic [3:0] last);
+        return on && at >= first && at <= last;
+    endfunction
+
+    function automatic logic signed [1:0] rsd_digit(input logic hi, input logic lo);
+        return $signed({1'b0, hi}) + $signed({1'b0, lo}) - 2'sd1;
+    endfunction
+
+    function automatic logic signed [2:0] flash_digit(input logic [5:0] levels);
+        logic signed [3:0] ones;
+        ones = '0;
+        for (int i = 0; i < 6; i++) ones += $signed({3'b000, levels[i]});
+        return 3'(ones - 4'sd3);
+    endfunction
+
+    // Weight the digits in eighths of an LSB
+    logic signed [15:0] sum8;
+    always_comb begin
+        sum8 = 16'sd1024 * df + 16'sd512 * d1 + 16'sd256 * d2 + 16'sd128 * d3
+             + 16'sd64 * d4 + 16'sd32 * d5 + 16'sd16 * d6 + 16'sd8 * d7;
+        if (test) sum8 += 16'sd4 * d8 + 16'sd2 * d9 + 16'sd1 * d10;
+    end
+
+    logic signed [15:0] code8;
+    always_comb begin
+        if (test) code8 = 16'sd4095 + sum8 + 16'($unsigned(bit_test));
+        else      code8 = 16'sd4088 + sum8 + 16'(8 * $unsigned(bit_normal));
+        if (code8 < 0)          code8 = 16'sd0;
+        else if (code8 > 8191)  code8 = 16'sd8191;
+    end
+
+    // Rising edge: P1 windows, captures of P1-ended decisions
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            busy       <= 1'b0;
+            cycle      <= 4'd0;
+            test       <= 1'b0;
+            c0p        <= 1'b0;
+            c1p        <= 1'b0;
+            ra_amp1    <= 1'b0;
+            rb_smp1    <= 1'b0;
+            run_p      <= 1'b0;
+            df         <= '0;
+            d2   <= '0;
+            d4   <= '0;
+            d6   <= '0;
+            d8   <= '0;
+            d10  <= '0;
+            bit_normal <= 1'b0;
+            code       <= '0;
+            fine       <= '0;
+            done       <= 1'b0;
+        end else begin
+            busy    <= busy_next;
+            cycle   <= cycle_next;
+            test    <= test_next;
+            c0p     <= in_cycles(busy_next, cycle_next, 4'd0, 4'd0);
+            c1p     <= in_cycles(busy_next, cycle_next, 4'd1, 4'd1);
+            ra_amp1 <= in_cycles(busy_next, cycle_next, 4'd1, test_next ? 4'd5 : 4'd4);
+            rb_smp1 <= in_cycles(busy_next, cycle_next, 4'd1, test_next ? 4'd5 : 4'd3);
+            run_p   <= in_cycles(busy_next, cycle_next, 4'd1, test_next ? 4'd6 : 4'd5);
+
+            // Each decision is read at the second edge after it, when its latch has held for a whole phase
+            if (busy_next) begin
+                case (cycle_next)
+                    4'd1: df <= flash_digit(flash);
+                    4'd2: d2 <= rsd_digit(rsd_hi, rsd_lo);
+                    4'd3: d4 <= rsd_digit(rsd_hi, rsd_lo);
+                    4'd4: d6 <= rsd_digit(rsd_hi, rsd_lo);
+                    4'd5: begin
+                        d8   <= rsd_digit(rsd_hi, rsd_lo);
+                        bit_normal <= final_q;
+                    end
+                    4'd6: d10 <= rsd_digit(rsd_hi, rsd_lo);
+                    default: ;
+                endcase
+            end
+
+            // Publish the code one cycle after its last decision
+            done <= 1'b0;
+            if (busy && ((!test && cycle == 4'd5) || (test && cycle == 4'd6))) begin
+                code <= code8[12:3];
+                fine <= test ? code8[2:0] : 3'd0;
+                done <= 1'b1;
+            end
+        end
+    end
+
+    // Falling edge: P2 windows, captures of P2-ended decisions
+    always_ff @(negedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            c0n      <= 1'b0;
+            ra_smpr2 <= 1'b0;
+            rb_amp2  <= 1'b0;
+            stop_n   <= 1'b0;
+            d1 <= '0;
+            d3 <= '0;
+            d5 <= '0;
+            d7 <= '0;
+            d9 <= '0;
+            bit_test <= 1'b0;
+        end else begin
+            c0n      <= in_cycles(busy, cycle, 4'd0, 4'd0);
+            ra_smpr2 <= in_cycles(busy, cycle, 4'd1, test ? 4'd4 : 4'd3);
+            rb_amp2  <= in_cycles(busy, cycle, 4'd1, test ? 4'd5 : 4'd3);
+            stop_n   <= busy && cycle == (test ? 4'd6 : 4'd5);
+            if (busy) begin
+                case (cycle)
+                    4'd1: d1 <= rsd_digit(rsd_hi, rsd_lo);
+                    4'd2: d3 <= rsd_digit(rsd_hi, rsd_lo);
+                    4'd3: d5 <= rsd_digit(rsd_hi, rsd_lo);
+                    4'd4: d7 <= rsd_digit(rsd_hi, rsd_lo);
+                    4'd5: d9 <= rsd_digit(rsd_hi, rsd_lo);
+                    4'd6: bit_test <= final_q;
+                    default: ;
+                endcase
+            end
+        end
+    end
+
+    // The RSD amplifier runs from c1 P1 until half a cycle after its last phase
+    assign amp_r = run_p && !stop_n;
+
+    // Load trim codes from the pins in any mode
+    always_ff @(posedge trim_load or negedge reset_n) begin
+        if (!reset_n) begin
+            offset_x <= '0;
+            ref_x    <= '0;
+        end else begin
+            offset_x <= trim_offset ^ 6'd32;
+            ref_x    <= trim_ref ^ 6'd32;
+        end
+    end
+
+    // Select the converter input
+    assign sel_in_n = cal && cal_sel != 2'd3;
+    assign sel_mid  = cal && (cal_sel == 2'd0 || cal_sel == 2'd1);
+    assign sel_gain = cal && cal_sel == 2'd2;
+
+    // The automatic trim search is not built yet
+    assign cal_done = 1'b0;
+
+endmodule
