@@ -44,12 +44,12 @@ XSETA foutp foutn routp routn rsump rsumn vr2 vrefn vtr
 CWOP routp 0 40f
 CWON routn 0 40f
 
-.tran 0.5n 1.5u
-.meas tran residue find v(foutp,foutn) at=1.495u
-
 .control
 set num_threads=1
-run
+* The analysis runs here and not from a .tran line, which batch mode would run a second time.
+tran 0.5n 1.5u
+let residue_diff = v(foutp) - v(foutn)
+meas tran residue find residue_diff at=1.495u
 let offset = residue / 4 * 1000
 echo "offset_mv = $&offset"
 .endc

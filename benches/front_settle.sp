@@ -43,13 +43,13 @@ XSETA foutp foutn routp routn rsump rsumn vr2 vrefn vtr
 CWOP routp 0 40f
 CWON routn 0 40f
 
-.tran 0.5n 3.0u
-.meas tran settled find v(foutp,foutn) at=1.405u
-.meas tran final find v(foutp,foutn) at=3.0u
-
 .control
 set num_threads=1
-run
+* The analysis runs here and not from a .tran line, which batch mode would run a second time.
+tran 0.5n 3.0u
+let residue_diff = v(foutp) - v(foutn)
+meas tran settled find residue_diff at=1.405u
+meas tran final find residue_diff at=3.0u
 let error = abs(settled - final) * 1000
 let residue = final
 echo "error_mv = $&error"

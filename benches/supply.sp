@@ -46,13 +46,13 @@ XDUT vdda 0 vddd 0 vinp vinn vrefp vrefn clk reset_n start cal cal_sel1 cal_sel0
 + tq5 tq4 tq3 tq2 tq1 tq0 rq5 rq4 rq3 rq2 rq1 rq0 kunpipe
 
 .option method=gear reltol=1e-4
-.tran 1n 20.1u
 .meas tran ia avg i(VDDA) from=10.05u to=20.05u
 .meas tran id avg i(VDDD) from=10.05u to=20.05u
 
 .control
 set num_threads=1
-run
+* The analysis runs here and not from a .tran line, which batch mode would run a second time.
+tran 1n 20.1u
 let idd = -(ia + id) * 1e6
 let idda = -ia * 1e6
 let iddd = -id * 1e6

@@ -85,8 +85,10 @@ First review
      - A trim driven by the controller in one transient would take 56 to 117 minutes a corner.
      - blocks CI
      - Each search step is its own test-mode conversion from the reset state, driven through the
-       trim pins from Python; the final conversions run in parallel.
-     - CI wall time printed by ``.ci/run``.
+       trim pins from Python. The bench takes three search decisions a round from parallel
+       conversions, which finds the same codes as the one-step search, and runs the final
+       conversions in parallel.
+     - Trim bench time in the README; CI wall time printed by ``.ci/run``.
 
 Second review
 -------------

@@ -4,6 +4,7 @@ import math
 import os
 import re
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -20,6 +21,14 @@ INJECTED_VR2 = 0.03
 # after the last decision (c6 in normal mode, c7 in test mode)
 FIRST_EDGE = 50e-9
 PUBLISHED = {False: 6, True: 7}
+
+# The analysis runs from the control block and quits there, because batch mode would
+# run a .tran line a second time and print every measure again
+OPTIONS = "method=gear reltol=1e-3"
+STEP = "10n"
+
+# Decisions of each search taken in one round of parallel conversions
+LOOKAHEAD = 3
 
 PINS = ["code9", "code8", "code7", "code6", "code5", "code4", "code3", "code2", "code1", "code0", "fine2", "fine1", "fine0"]
 FLASH = ["q1", "q2", "q3", "q4", "q5", "q6"]
@@ -96,15 +105,17 @@ def conversion_deck(header, cells, top, volts, offset_code, ref_code, test, sele
         "+ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 fine2 fine1 fine0 done cal_done",
         "+ tq5 tq4 tq3 tq2 tq1 tq0 rq5 rq4 rq3 rq2 rq1 rq0 kunpipe",
         "",
-        ".option method=gear reltol=1e-4",
-        f".tran 1n {stop:g}",
+        f".option {OPTIONS}",
+        ".save " + " ".join(f"v({pin})" for pin in PINS) + " " + " ".join(f"v(xdut.{node})" for node in FLASH),
+        ".save i(VREFP) i(VREFN)",
         *(f".meas tran {pin} find v({pin}) at={probe:g}" for pin in PINS),
         *(f".meas tran {node} find v(xdut.{node}) at={flash_at:g}" for node in FLASH),
         f".meas tran iref_p avg i(VREFP) from={FIRST_EDGE:g} to={probe:g}",
         f".meas tran iref_n avg i(VREFN) from={FIRST_EDGE:g} to={probe:g}",
         ".control",
         "set num_threads=1",
-        "run",
+        f"tran {STEP} {stop:g}",
+        "quit",
         ".endc",
         ".end",
     ]
@@ -118,6 +129,7 @@ class Bench:
         self.cells = cells
         self.vdd = vdd
         self.count = 0
+        self.lock = threading.Lock()
         self.top = self.folder / "kunpipe_trim.spice"
         self.top.write_text(trim_netlist())
         self.vvp = ROOT / "build" / "rtl" / "controller.vvp"
@@ -125,8 +137,9 @@ class Bench:
             raise spice.SimulationError(f"{self.vvp} is missing; run make first")
 
     def convert(self, volts, offset_code, ref_code, test, select, name=None):
-        self.count += 1
-        name = name or f"step{self.count:02d}"
+        with self.lock:
+            self.count += 1
+            name = name or f"step{self.count:02d}"
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         link = folder / "controller.vvp"
@@ -149,49 +162,73 @@ class Bench:
         return result
 
 
+def summarize(results):
+    """Offset, gain error and worst code error after trim, in LSB, from the final conversions."""
+    missing = [name for name in [f"input{index}" for index in range(len(INPUTS))] + ["fine_low", "fine_high", "fine_mid"]
+               if name not in results]
+    if missing:
+        raise spice.SimulationError(f"no conversion for {', '.join(missing)}")
+    errors = [abs(results[f"input{index}"]["code"] - correction.ideal_code(volts)) for index, volts in enumerate(INPUTS)]
+    span = results["fine_high"]["x"] - results["fine_low"]["x"]
+    return {
+        "offset_lsb": abs(results["fine_mid"]["x"] - 512),
+        "gain_error_lsb": abs(span / 960 - 1) * 1024,
+        "code_error_lsb": max(errors),
+    }
+
+
 def main():
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner != "tt":
+        print(f"the trim bench runs at tt only until the corners are closed; nothing was simulated at {corner or 'no corner'}",
+              flush=True)
+        return 1
     folder = Path(os.environ["SIGNOFF_DIR"])
     bench = Bench(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]))
 
+    def convert_many(jobs):
+        with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+            return list(pool.map(lambda job: bench.convert(*job), jobs))
+
     # Search the offset DAC at the mid tap, Ref2 at mid code
-    offset_code, readings = search.offset_search(lambda code: bench.convert(0.0, code, 32, True, 1)["x"])
+    print(f"offset search, {LOOKAHEAD} decisions a round", flush=True)
+    offset_code, readings = search.offset_search(
+        lambda code: bench.convert(0.0, code, 32, True, 1)["x"], LOOKAHEAD,
+        lambda codes: [result["x"] for result in convert_many([(0.0, code, 32, True, 1) for code in codes])])
     x_mid = readings[offset_code]
     print(f"offset search: code {offset_code}, x {x_mid:.4f}", flush=True)
 
     # Search Ref2 at T14/T2, where every flash digit must be 3
     flash_digits = []
 
-    def convert_gain(code):
-        result = bench.convert(0.0, offset_code, code, True, 2)
-        flash_digits.append(result["flash_digit"])
-        return result["x"]
+    def convert_gain(codes):
+        results = convert_many([(0.0, offset_code, code, True, 2) for code in codes])
+        flash_digits.extend(result["flash_digit"] for result in results)
+        return [result["x"] for result in results]
 
-    ref_code, spans = search.gain_search(convert_gain, x_mid)
+    print(f"gain search, {LOOKAHEAD} decisions a round", flush=True)
+    ref_code, spans = search.gain_search(lambda code: convert_gain([code])[0], x_mid, LOOKAHEAD, convert_gain)
     print(f"gain search: code {ref_code}, span {spans[ref_code]:.4f}", flush=True)
     if set(flash_digits) != {3}:
         print(f"flash digits at T14/T2 were {sorted(set(flash_digits))}, not 3", flush=True)
         return 1
 
     # Convert the eight inputs, the mid tap and full scale in parallel with the codes found
-    jobs = [(volts, False, 0, f"input{index}") for index, volts in enumerate(INPUTS)]
-    jobs += [(-0.75, True, 0, "fine_low"), (0.75, True, 0, "fine_high"), (0.0, True, 1, "fine_mid")]
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        done = list(pool.map(lambda job: bench.convert(job[0], offset_code, ref_code, job[1], job[2], job[3]), jobs))
-    results = {job[3]: result for job, result in zip(jobs, done)}
+    jobs = [(volts, offset_code, ref_code, False, 0, f"input{index}") for index, volts in enumerate(INPUTS)]
+    jobs += [(-0.75, offset_code, ref_code, True, 0, "fine_low"), (0.75, offset_code, ref_code, True, 0, "fine_high"),
+             (0.0, offset_code, ref_code, True, 1, "fine_mid")]
+    done = convert_many(jobs)
+    results = {job[-1]: result for job, result in zip(jobs, done)}
 
-    errors = [abs(results[f"input{index}"]["code"] - correction.ideal_code(volts)) for index, volts in enumerate(INPUTS)]
-    span = results["fine_high"]["x"] - results["fine_low"]["x"]
-    figures = {
-        "offset_lsb": abs(results["fine_mid"]["x"] - 512),
-        "gain_error_lsb": abs(span / 960 - 1) * 1024,
-        "code_error_lsb": max(errors),
+    figures = summarize(results)
+    figures.update({
         "offset_code": offset_code,
         "ref_code": ref_code,
         "flash_digit_gain": min(flash_digits),
         "iref_p_ua": max(result["iref_p"] for result in done) * 1e6,
         "iref_n_ua": max(result["iref_n"] for result in done) * 1e6,
         "conversions": bench.count,
-    }
+    })
     for index, volts in enumerate(INPUTS):
         print(f"input {volts:+.2f} V: code {results[f'input{index}']['code']}, ideal {correction.ideal_code(volts)}")
     for name, value in figures.items():

@@ -49,7 +49,7 @@ ACONTROL [DCLK DRESET_N DSTART DCAL DSEL1 DSEL0 DTO5 DTO4 DTO3 DTO2 DTO1 DTO0
 ABROUT [DC9 DC8 DC7 DC6 DC5 DC4 DC3 DC2 DC1 DC0 DF2 DF1 DF0 DDONE DCALD
 + DOX5 DOX4 DOX3 DOX2 DOX1 DOX0 DRX5 DRX4 DRX3 DRX2 DRX1 DRX0 DSELINN DSELMID DSELGAIN
 + DC0P DC1P DC0N DRAAMP1 DRBSMP1 DRASMPR2 DRBAMP2 DAMPR DRUNP]
-+ [LC9 LC8 LC7 LC6 LC5 LC4 LC3 LC2 LC1 LC0 LF2 LF1 LF0 LDONE LCALD
++ [CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 FINE2 FINE1 FINE0 DONE CAL_DONE
 + OX5 OFF4 OFF3 OFF2 OFF1 OFF0 RX5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SELINN SELMID SELGAIN
 + C0P C1P C0N RA_AMP1 RB_SMP1 RA_SMPR2 RB_AMP2 AMP_R RUN_P] kunpipe_to_cells
 
@@ -58,22 +58,7 @@ XIOX5 OX5 VSSD VSSD VDDD VDDD OFF5 sky130_fd_sc_hd__inv_1
 XIRX5 RX5 VSSD VSSD VDDD VDDD TRIM5 sky130_fd_sc_hd__inv_1
 XISEL SELINN VSSD VSSD VDDD VDDD SELIN sky130_fd_sc_hd__inv_1
 
-* Output drivers
-XBC9 LC9 VSSD VSSD VDDD VDDD CODE9 sky130_fd_sc_hd__buf_1
-XBC8 LC8 VSSD VSSD VDDD VDDD CODE8 sky130_fd_sc_hd__buf_1
-XBC7 LC7 VSSD VSSD VDDD VDDD CODE7 sky130_fd_sc_hd__buf_1
-XBC6 LC6 VSSD VSSD VDDD VDDD CODE6 sky130_fd_sc_hd__buf_1
-XBC5 LC5 VSSD VSSD VDDD VDDD CODE5 sky130_fd_sc_hd__buf_1
-XBC4 LC4 VSSD VSSD VDDD VDDD CODE4 sky130_fd_sc_hd__buf_1
-XBC3 LC3 VSSD VSSD VDDD VDDD CODE3 sky130_fd_sc_hd__buf_1
-XBC2 LC2 VSSD VSSD VDDD VDDD CODE2 sky130_fd_sc_hd__buf_1
-XBC1 LC1 VSSD VSSD VDDD VDDD CODE1 sky130_fd_sc_hd__buf_1
-XBC0 LC0 VSSD VSSD VDDD VDDD CODE0 sky130_fd_sc_hd__buf_1
-XBF2 LF2 VSSD VSSD VDDD VDDD FINE2 sky130_fd_sc_hd__buf_1
-XBF1 LF1 VSSD VSSD VDDD VDDD FINE1 sky130_fd_sc_hd__buf_1
-XBF0 LF0 VSSD VSSD VDDD VDDD FINE0 sky130_fd_sc_hd__buf_1
-XBDONE LDONE VSSD VSSD VDDD VDDD DONE sky130_fd_sc_hd__buf_1
-XBCALD LCALD VSSD VSSD VDDD VDDD CAL_DONE sky130_fd_sc_hd__buf_1
+* Trim code read-back
 XBTO5 OFF5 VSSD VSSD VDDD VDDD TRIM_OFFSET_Q5 sky130_fd_sc_hd__buf_1
 XBTO4 OFF4 VSSD VSSD VDDD VDDD TRIM_OFFSET_Q4 sky130_fd_sc_hd__buf_1
 XBTO3 OFF3 VSSD VSSD VDDD VDDD TRIM_OFFSET_Q3 sky130_fd_sc_hd__buf_1

@@ -3,10 +3,12 @@
 
 module controller_cosim (
     input  logic [27:0] pins_in,
-    output logic [38:0] pins_out
+    output logic [26:0] pins_out,
+    output logic [11:0] switches
 );
 
     // The first port of the d_cosim instance is the most significant bit of each vector.
+    // ngspice's Icarus shim passes one 32-bit word a port, so the outputs take two vectors.
     controller core (
         .clk         (pins_in[27]),
         .reset_n     (pins_in[26]),
@@ -20,24 +22,24 @@ module controller_cosim (
         .rsd_hi      (pins_in[2]),
         .rsd_lo      (pins_in[1]),
         .final_q     (pins_in[0]),
-        .code        (pins_out[38:29]),
-        .fine        (pins_out[28:26]),
-        .done        (pins_out[25]),
-        .cal_done    (pins_out[24]),
-        .offset_x    (pins_out[23:18]),
-        .ref_x       (pins_out[17:12]),
-        .sel_in_n    (pins_out[11]),
-        .sel_mid     (pins_out[10]),
-        .sel_gain    (pins_out[9]),
-        .c0p         (pins_out[8]),
-        .c1p         (pins_out[7]),
-        .c0n         (pins_out[6]),
-        .ra_amp1     (pins_out[5]),
-        .rb_smp1     (pins_out[4]),
-        .ra_smpr2    (pins_out[3]),
-        .rb_amp2     (pins_out[2]),
-        .amp_r       (pins_out[1]),
-        .run_p       (pins_out[0])
+        .code        (pins_out[26:17]),
+        .fine        (pins_out[16:14]),
+        .done        (pins_out[13]),
+        .cal_done    (pins_out[12]),
+        .offset_x    (pins_out[11:6]),
+        .ref_x       (pins_out[5:0]),
+        .sel_in_n    (switches[11]),
+        .sel_mid     (switches[10]),
+        .sel_gain    (switches[9]),
+        .c0p         (switches[8]),
+        .c1p         (switches[7]),
+        .c0n         (switches[6]),
+        .ra_amp1     (switches[5]),
+        .rb_smp1     (switches[4]),
+        .ra_smpr2    (switches[3]),
+        .rb_amp2     (switches[2]),
+        .amp_r       (switches[1]),
+        .run_p       (switches[0])
     );
 
 endmodule

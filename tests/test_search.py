@@ -74,3 +74,32 @@ def test_missing_reading_fails():
         search.Search(lambda code: None, 512, rising=True).run()
     with pytest.raises(ValueError):
         search.Search(lambda code: float("nan"), 512, rising=True).run()
+
+
+@pytest.mark.parametrize("lookahead, most", [(2, 5), (3, 9)])
+@pytest.mark.parametrize("offset_volts, vr2_error", [(0.0203, 0.03), (-0.0203, -0.03), (0.004, -0.012), (-0.031, 0.041)])
+def test_lookahead_finds_the_same_codes(offset_volts, vr2_error, lookahead, most):
+    plain = Converter(offset_volts=offset_volts, vr2_error=vr2_error)
+    expected = plain.trim()
+    rounds = []
+
+    def many(codes, converter, volts, fixed):
+        rounds.append(len(codes))
+        if volts == 0.0:
+            return [converter.x(0.0, code, 32) for code in codes]
+        return [converter.x(volts, fixed, code) for code in codes]
+
+    ahead = Converter(offset_volts=offset_volts, vr2_error=vr2_error)
+    offset_code, readings = search.offset_search(lambda code: ahead.x(0.0, code, 32), lookahead=lookahead,
+                                                 convert_many=lambda codes: many(codes, ahead, 0.0, None))
+    ref_code, _ = search.gain_search(lambda code: ahead.x(0.6, offset_code, code), readings[offset_code], lookahead=lookahead,
+                                     convert_many=lambda codes: many(codes, ahead, 0.6, offset_code))
+    print(f"codes {expected}, rounds {rounds}")
+    assert (offset_code, ref_code) == expected
+    assert len(rounds) == 2 * math.ceil(6 / lookahead)
+    assert max(rounds) <= most
+
+
+def test_short_batch_fails():
+    with pytest.raises(ValueError):
+        search.Search(lambda code: 0.0, 512, rising=True, lookahead=2, measure_many=lambda codes: [600.0]).run()

@@ -1,0 +1,62 @@
+"""Trim bench figures and netlist copy."""
+
+import pytest
+
+from kunpipe import correction, spice, trim
+
+
+def final_results(codes, low, high, mid):
+    results = {f"input{index}": {"code": code} for index, code in enumerate(codes)}
+    results.update({"fine_low": {"x": low}, "fine_high": {"x": high}, "fine_mid": {"x": mid}})
+    return results
+
+
+def ideal_codes():
+    return [correction.ideal_code(volts) for volts in trim.INPUTS]
+
+
+def test_ideal_converter_has_no_error():
+    print("summarizing an ideal converter")
+    figures = trim.summarize(final_results(ideal_codes(), 32.5, 992.5, 512.0))
+    assert figures == {"offset_lsb": 0.0, "gain_error_lsb": 0.0, "code_error_lsb": 0}
+
+
+def test_known_errors():
+    # A span 2% short is 20.48 LSB of gain error; x at mid 1.25 above is 1.25 LSB of offset
+    figures = trim.summarize(final_results(ideal_codes(), 32.5 + 9.6, 992.5 - 9.6, 510.75))
+    assert figures["gain_error_lsb"] == pytest.approx(20.48)
+    assert figures["offset_lsb"] == pytest.approx(1.25)
+
+
+@pytest.mark.parametrize("first, last", [(3, -2), (-2, 3)])
+def test_worst_code_error_in_either_order(first, last):
+    codes = ideal_codes()
+    codes[0] += first
+    codes[-1] += last
+    assert trim.summarize(final_results(codes, 32.5, 992.5, 512.0))["code_error_lsb"] == 3
+
+
+def test_missing_conversion_fails():
+    results = final_results(ideal_codes(), 32.5, 992.5, 512.0)
+    del results["fine_high"]
+    with pytest.raises(spice.SimulationError):
+        trim.summarize(results)
+
+
+def test_netlist_copy_carries_the_injected_errors():
+    text = trim.trim_netlist()
+    assert "XMUX VINP VINN T8 T14 T2 SELIN SELMID SELGAIN AINP_MUX AINN_MUX" in text
+    assert "VINJP AINP AINP_MUX 0.01" in text
+    assert "VINJN AINN AINN_MUX -0.01" in text
+    assert "VINJR VR2 VR2_REF2 {0.03*(vrefp-vrefn)}" in text
+    assert 'sim_args=["./controller.vvp"]' in text
+
+
+def test_deck_runs_once_and_reads_the_published_code():
+    deck = trim.conversion_deck("header.spice", "cells.spice", "top.spice", 0.23, 12, 40, True, 2)
+    assert ".tran" not in deck
+    assert "quit" in deck
+    assert "tran 10n 7.2e-06" in deck
+    assert ".meas tran code9 find v(code9) at=7.15e-06" in deck
+    assert "Vcal_sel1 cal_sel1 0 pwl(0 0 2e-09 0 3e-09 {vdd})" in deck
+    assert "Vcal_sel0 cal_sel0 0 0" not in deck
