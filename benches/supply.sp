@@ -18,8 +18,10 @@ RINP vinp_source vinp 50
 VINN vinn_source 0 {vcm-0.115}
 RINN vinn_source vinn 50
 
-* Pins with 1 ns edges; each steps once so that the controller sees it
-VCLK clk 0 pulse(0 {vdd} 50n 1n 1n 499n 1u)
+* Pins with 1 ns edges and the clock through 50 ohm
+* Each pin steps once after the operating point so that the controller sees an event.
+VCLK clk_source 0 pulse(0 {vdd} 50n 1n 1n 499n 1u)
+RCLK clk_source clk 50
 VRESET_N reset_n 0 pwl(0 {vdd} 1n {vdd} 2n 0 10n 0 11n {vdd})
 VSTART start 0 pwl(0 0 3n 0 4n {vdd})
 VTRIM_LOAD trim_load 0 pwl(0 0 20n 0 21n {vdd})
@@ -45,14 +47,15 @@ XDUT vdda 0 vddd 0 vinp vinn vrefp vrefn clk reset_n start cal cal_sel1 cal_sel0
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 fine2 fine1 fine0 done cal_done
 + tq5 tq4 tq3 tq2 tq1 tq0 rq5 rq4 rq3 rq2 rq1 rq0 kunpipe
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
+.save i(VDDA) i(VDDD)
 .meas tran ia avg i(VDDA) from=10.05u to=20.05u
 .meas tran id avg i(VDDD) from=10.05u to=20.05u
 
 .control
 set num_threads=1
 * The analysis runs here and not from a .tran line, which batch mode would run a second time.
-tran 1n 20.1u
+tran 10n 20.1u
 let idd = -(ia + id) * 1e6
 let idda = -ia * 1e6
 let iddd = -id * 1e6

@@ -20,10 +20,17 @@ XBIAS IBF IBR IBREF VDDA VSSA bias
 * Clocks: comparators strobe in the window between early phases
 XCLOCKS CLK P1 P2 P1E P2E VDDD VSSD clockgen
 XGWIN P1E P2E VSSD VSSD VDDD VDDD WIN sky130_fd_sc_hd__nor2_1
-XGRCLK WIN VSSD VSSD VDDD VDDD RCLK sky130_fd_sc_hd__buf_2
+
+* Strobe 1.4 ns into the window, after every sampling set has opened its top plates.
+* A strobe at the window's start kicked 0.1 V into the residue just as it was sampled.
+XIWD WIN VSSD VSSD VDDD VDDD WINB sky130_fd_sc_hd__inv_1
+XRWD WINB WINR VSSD sky130_fd_pr__res_high_po_0p69 l=22
+XCWD WINR VSSD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XIWDB WINR VSSD VSSD VDDD VDDD WIND sky130_fd_sc_hd__inv_1
+XGRCLK WIND VSSD VSSD VDDD VDDD RCLK sky130_fd_sc_hd__buf_2
 XGL1 P2 L1B VSSD VSSD VDDD VDDD L1 sky130_fd_sc_hd__nor2_1
 XGL1B P1 L1 VSSD VSSD VDDD VDDD L1B sky130_fd_sc_hd__nor2_1
-XGFCLK WIN L1 C0P VSSD VSSD VDDD VDDD FCLK sky130_fd_sc_hd__and3_2
+XGFCLK WIND L1 C0P VSSD VSSD VDDD VDDD FCLK sky130_fd_sc_hd__and3_2
 
 * Converter core
 XFLASH AINP AINN T3 T5 T7 T9 T11 T13 FCLK Q1 Q2 Q3 Q4 Q5 Q6 QB1 QB2 QB3 QB4 QB5 QB6 VDDA VSSA flash

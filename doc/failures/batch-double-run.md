@@ -11,3 +11,5 @@ A whole-converter deck printed its measurements, then started a second operating
 Decks that need a control block start the analysis there (`tran 1n 20.1u`) and carry no `.tran` line. The trim bench writes its decks the same way, and its parser fails when a figure is printed twice, so a second run cannot pass unnoticed.
 
 Even then, batch mode prints every `.meas` result a second time after the control block ends. The trim bench's decks end their control block with `quit`, so each figure is printed once.
+
+A `.meas` line that reads a differential voltage, `v(foutp,foutn)`, finds no such vector once the analysis runs from the control block. `front_settle` and `front_offset` form the difference with `let` and measure it with `meas` inside the control block.
