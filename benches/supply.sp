@@ -49,13 +49,13 @@ XDUT vdda 0 vddd 0 vinp vinn vrefp vrefn clk reset_n start cal cal_sel1 cal_sel0
 
 .option method=gear reltol=1e-3
 .save i(VDDA) i(VDDD)
-.meas tran ia avg i(VDDA) from=10.05u to=20.05u
-.meas tran id avg i(VDDD) from=10.05u to=20.05u
 
 .control
 set num_threads=1
 * The analysis runs here and not from a .tran line, which batch mode would run a second time.
 tran 10n 20.1u
+meas tran ia avg i(VDDA) from=10.05u to=20.05u
+meas tran id avg i(VDDD) from=10.05u to=20.05u
 let idd = -(ia + id) * 1e6
 let idda = -ia * 1e6
 let iddd = -id * 1e6

@@ -21,10 +21,11 @@ XBIAS IBF IBR IBREF VDDA VSSA bias
 XCLOCKS CLK P1 P2 P1E P2E VDDD VSSD clockgen
 XGWIN P1E P2E VSSD VSSD VDDD VDDD WIN sky130_fd_sc_hd__nor2_1
 
-* Strobe 1.4 ns into the window, after every sampling set has opened its top plates.
-* A strobe at the window's start kicked 0.1 V into the residue just as it was sampled.
+* Strobe about 0.8 ns into the window, after every sampling set has opened its top plates
+* and before the phase ends. A strobe at the window's start kicked 0.1 V into the residue
+* as it was sampled, and one after the phase's end decided on the bottom plates' kick.
 XIWD WIN VSSD VSSD VDDD VDDD WINB sky130_fd_sc_hd__inv_1
-XRWD WINB WINR VSSD sky130_fd_pr__res_high_po_0p69 l=22
+XRWD WINB WINR VSSD sky130_fd_pr__res_high_po_0p69 l=10
 XCWD WINR VSSD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XIWDB WINR VSSD VSSD VDDD VDDD WIND sky130_fd_sc_hd__inv_1
 XGRCLK WIND VSSD VSSD VDDD VDDD RCLK sky130_fd_sc_hd__buf_2

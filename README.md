@@ -74,7 +74,21 @@ The trim bench (`python3 -m kunpipe.trim`, the bench `trim` of `signoff/kunpipe.
 
 ## Simulation time
 
-SIMTIME
+The budget is 12 s of one thread for each simulated microsecond of the whole converter at typical, and 20 minutes for the trim bench at one corner. Both are exceeded.
+
+| Run | Measured | Budget |
+|---|---|---|
+| `signoff sim signoff/kunpipe.toml trim --corner tt`, schematic, at commit e146b99, sharing the 8 cores with a sweep of the short benches | 50 min wall and 315 CPU-minutes for 39 conversions of 6.2 to 7.2 us | 20 min a corner |
+| One normal conversion at tt (the trim bench's deck with `rusage all` added, 5 runs sharing the cores) | 44 s of netlist expansion, then 276 s of analysis for 6.2 us, so 45 s a simulated us | 12 s a us |
+SIMCI
+
+The time goes to three places:
+
+- Every kit transistor and poly resistor is a subcircuit with its own model cards, and ngspice expands them in a time that grows with the square of their number. The converter has about 1150 transistors and 180 resistors, and each run spends 44 s expanding them before its operating point (`doc/failures/expansion-time.md`).
+- One conversion of 6.2 us takes about 4600 accepted and 1700 rejected time points and 25000 Newton iterations, at about 11 ms an iteration. Most of the points lie within a few nanoseconds of the two clock edges of each cycle, where the clock generator, the standard-cell switch drivers and the comparators switch in tens of picoseconds.
+- A test-mode conversion lasts 7.2 us and not the planned 5.5 us, because each decision is read at the second clock edge after it and CODE follows one cycle after the last decision.
+
+The trim bench makes the same decisions as the one-step search, but takes three of them a round from parallel conversions of every code that they may need. It runs two rounds for each search, of 7 and up to 9 conversions, and a final round of 11, about 10 minutes a round on 8 cores.
 
 ## Files
 

@@ -8,4 +8,6 @@ WIN opened when the early phase fell, and RCLK followed it through one buffer, s
 
 ## Fix
 
-RCLK and FCLK now come from WIN through an inverter, a 10 kohm poly resistor into 200 fF and a second inverter, so every comparator strobes about 1.4 ns after the top plates have opened, and still before the amplifying set lets go of the output.
+RCLK and FCLK now come from WIN through an inverter, a 4.7 kohm poly resistor into 200 fF and a second inverter, so every comparator strobes about 0.8 ns into the window: after the sampling sets have opened their top plates, and before the phase ends.
+
+A first delay of 1.4 ns put the strobe after the phase's end at typical. The residues were then exact, but the flash decided while the front MDAC's bottom plates let go of its inputs, and the +0.5 V comparator read 0.62 V at T14/T2 as below its threshold. The trim bench stopped on its check that Df = 3 there.
