@@ -21,14 +21,21 @@ XBIAS IBF IBR IBREF VDDA VSSA bias
 XCLOCKS CLK P1 P2 P1E P2E VDDD VSSD clockgen
 XGWIN P1E P2E VSSD VSSD VDDD VDDD WIN sky130_fd_sc_hd__nor2_1
 
-* Strobe about 0.8 ns into the window, after every sampling set has opened its top plates
-* and before the phase ends. A strobe at the window's start kicked 0.1 V into the residue
-* as it was sampled, and one after the phase's end decided on the bottom plates' kick.
+* The flash strobes about 0.8 ns into the window, after the front MDAC's top plates open
+* and before its bottom plates let go of the inputs, whose kick it would otherwise read.
 XIWD WIN VSSD VSSD VDDD VDDD WINB sky130_fd_sc_hd__inv_1
 XRWD WINB WINR VSSD sky130_fd_pr__res_high_po_0p69 l=10
 XCWD WINR VSSD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XIWDB WINR VSSD VSSD VDDD VDDD WIND sky130_fd_sc_hd__inv_1
-XGRCLK WIND VSSD VSSD VDDD VDDD RCLK sky130_fd_sc_hd__buf_2
+
+* The RSD comparators strobe about 1.4 ns into the window, so that the sampling set's top
+* plates are fully open. An earlier strobe kicked the residue as it was sampled, which
+* showed as an RSD gain 1.5% high at 0.8 ns and as 0.1 V errors at 0.3 ns.
+XIRD WIN VSSD VSSD VDDD VDDD WINC sky130_fd_sc_hd__inv_1
+XRRD WINC WINS VSSD sky130_fd_pr__res_high_po_0p69 l=22
+XCRD WINS VSSD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XIRDB WINS VSSD VSSD VDDD VDDD WINR2 sky130_fd_sc_hd__inv_1
+XGRCLK WINR2 VSSD VSSD VDDD VDDD RCLK sky130_fd_sc_hd__buf_2
 XGL1 P2 L1B VSSD VSSD VDDD VDDD L1 sky130_fd_sc_hd__nor2_1
 XGL1B P1 L1 VSSD VSSD VDDD VDDD L1B sky130_fd_sc_hd__nor2_1
 XGFCLK WIND L1 C0P VSSD VSSD VDDD VDDD FCLK sky130_fd_sc_hd__and3_2
