@@ -28,7 +28,60 @@ RESET_N, START, CAL, CAL_SEL, TRIM_* ---------------------->| cycles, digits, co
 
 ## Results
 
-RESULTS
+The figures below come from `signoff run signoff/kunpipe.toml` in `.ci/run` on a clean clone of commit f87db3a, on 2026-12-20. Every figure is from the schematic, because no block is drawn yet. The verdict was SIGNOFF OPEN: `signoff/pending` lists every row that is not met or not built, with its reason. The trim rows that hold at every corner read "not measured" because the trim bench simulates only tt until the corners are closed.
+
+The trim bench at tt, in the same run:
+
+| Figure | Value | Limit |
+|---|---|---|
+| Largest code error at the 8 inputs (code_error_tt) | 1 LSB | 2 LSB |
+| Offset after trim | 0.31 LSB | 1 LSB |
+| Gain error after trim | 0.40 LSB | 2 LSB |
+| Codes found from 20 mV and +3% injected | TRIM_OFFSET 11, TRIM_REF 12 | |
+| Flash digit at T14/T2 in every gain-search conversion | 3 | 3 |
+| Largest VREFP and VREFN currents | 62.6 uA and 46.2 uA | |
+| Conversions | 39 | |
+
+All rows of the run:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Corrected code at 8 DC inputs within plus and minus 0.75 V, after trim, largest error (transistors, typical) | at most 2 | 1 | LSB | tt | 1 | 1 | met on the schematic |
+| Corrected code at 8 DC inputs within plus and minus 0.75 V, after trim, largest error (transistors) | at most 2 |  | LSB |  |  |  | not measured |
+| Offset after trim without averaging, from 20 mV injected at the input and 3% on Ref2 (transistors) | at most 1 |  | LSB |  |  |  | not measured |
+| Gain error after trim without averaging, from 20 mV injected at the input and 3% on Ref2 (transistors) | at most 2 |  | LSB |  |  |  | not measured |
+| Front OTA DC gain (extracted layout) | at least 66 | 75.224 | dB | fast | 75.224 | 78.927 | met on the schematic |
+| Front OTA phase margin in its feedback network (extracted layout) | at least 55 | 88.551 | deg | fast | 88.551 | 88.927 | met on the schematic |
+| Front residue error 400 ns into the amplify phase, from its final value (extracted layout) | at most 2 | 0.2554 | mV | slow | 0.0031 | 0.2554 | met on the schematic |
+| Supply current at 100 kS/s (transistors, typical) | at most 240 | 138.25 | uA | tt | 138.25 | 138.25 | met on the schematic |
+| Supply current at 100 kS/s, stretch (transistors, typical) | at most 160 | 138.25 | uA | tt | 138.25 | 138.25 | met on the schematic (stretch) |
+| Front OTA common-mode loop phase margin | at least 45 | 71.782 | deg | fast | 71.782 | 72.99 | met on the schematic |
+| RSD OTA phase margin in its feedback network | at least 45 | 87.194 | deg | fast | 87.194 | 87.852 | met on the schematic |
+| RSD OTA common-mode loop phase margin | at least 45 | 70.285 | deg | fast | 70.285 | 72.165 | met on the schematic |
+| Ref2 phase margin with its decoupling and DAC load | at least 45 | 58.105 | deg | fast | 58.105 | 66.481 | met on the schematic |
+| Bias current after supply ramps, over its operating-point value | at least 0.95, at most 1.05 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Largest stage output common-mode error from T7 at the first amplify phase after a 1 us supply ramp and reset | at most 10 | 1.5655 | mV | slow | 0.2259 | 1.5655 | met on the schematic |
+| Natural offset at the converter input, 3 sigma about the mean, so that 20 mV injected stays inside the offset DAC range | at least -8, at most 8 | 10.662 | mV | tt, 3sigma of 30 samples | -10.363 | 10.662 | missed on the schematic |
+| Natural error of VR2 and the gain path, 3 sigma about the mean, so that 3% injected stays inside the Ref2 trim range | at least -1.3, at most 1.3 | 0.85076 | % | tt, 3sigma of 30 samples | -0.84026 | 0.85076 | met on the schematic |
+| Comparator offset, 3 sigma about the mean, inside the flash's 100 mV redundancy | at least -30, at most 30 | -21.297 | mV | tt, 3sigma of 30 samples | -21.297 | 17.171 | met on the schematic |
+| Instances of 1000 with DNL within 0.8 LSB after trim (model) | at least 99 |  | % |  |  |  | not measured |
+| Instances of 1000 with INL within 1.5 LSB after trim (model) | at least 99 |  | % |  |  |  | not measured |
+| SNDR, -1 dBFS sine near 45 kHz, with kT/C noise and .noise estimates (model, slow corner at 85 C) | at least 57 |  | dB |  |  |  | not measured |
+| SNDR, stretch (model, slow corner at 85 C) | at least 59 |  | dB |  |  |  | not measured (stretch) |
+| Model against transistors on the trimmed code at the 8 inputs (typical) | at most 1.5 |  | LSB |  |  |  | not measured |
+| Self-checking controller bench around the model, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Controller outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routing and DRC violations from the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst setup slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Ref2 trim step, 0.15% of Vref within -2% and +5%, mean over codes 0 to 32 and 32 to 63 | at least 0.147, at most 0.1575 | 0.15141 | % | fast | 0.15141 | 0.15243 | met on the schematic |
+| VR2 error at the end of each amplify phase under the switched DAC load | at most 0.15 | 0.0632 | mV | tt | 0.0064 | 0.0632 | met on the schematic |
+| Comparator decision at 1 mV overdrive | at most 5 | 1.3634 | ns | slow | 0.5833 | 1.3634 | met on the schematic |
+| input_mux on-resistance over 0.5 to 1.3 V | at most 1000 | 608.41 | ohm | slow | 205.92 | 608.41 | met on the schematic |
+| Non-overlap between P1/P1E and P2/P2E | at least 3 | 4.658 | ns | fast | 4.658 | 8.251 | met on the schematic |
+| Main ladder mid-tap resistance | at most 40000 | 36304 | ohm | slow | 29021 | 36304 | met on the schematic |
 
 ## Set-up
 
@@ -79,8 +132,9 @@ The budget is 12 s of one thread for each simulated microsecond of the whole con
 | Run | Measured | Budget |
 |---|---|---|
 | `signoff sim signoff/kunpipe.toml trim --corner tt`, schematic, at commit e146b99, sharing the 8 cores with a sweep of the short benches | 50 min wall and 315 CPU-minutes for 39 conversions of 6.2 to 7.2 us | 20 min a corner |
+| Trim bench at tt in the `.ci/run` above, sharing the cores with the other benches | 61 min wall for 39 conversions | 20 min a corner |
 | One normal conversion at tt (the trim bench's deck with `rusage all` added, 5 runs sharing the cores) | 44 s of netlist expansion, then 276 s of analysis for 6.2 us, so 45 s a simulated us | 12 s a us |
-SIMCI
+| Supply bench of an earlier `.ci/run` (commit 5475c53, 20.1 us, 14 runs sharing the 8 cores) | 1816 s of analysis, so 90 s a simulated us | 12 s a us |
 
 The time goes to three places:
 
