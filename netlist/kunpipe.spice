@@ -21,16 +21,18 @@ XBIAS IBF IBR IBREF VDDA VSSA bias
 XCLOCKS CLK P1 P2 P1E P2E VDDD VSSD clockgen
 XGWIN P1E P2E VSSD VSSD VDDD VDDD WIN sky130_fd_sc_hd__nor2_1
 
-* The flash strobes about 0.8 ns into the window, after the front MDAC's top plates open
-* and before its bottom plates let go of the inputs, whose kick it would otherwise read.
+* The flash strobes 1.76 ns after the early phase falls at typical, after the front MDAC's
+* top plates open and 0.2 ns before its bottom plates let go of the inputs, whose kick it
+* would otherwise read.
 XIWD WIN VSSD VSSD VDDD VDDD WINB sky130_fd_sc_hd__inv_1
 XRWD WINB WINR VSSD sky130_fd_pr__res_high_po_0p69 l=10
 XCWD WINR VSSD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XIWDB WINR VSSD VSSD VDDD VDDD WIND sky130_fd_sc_hd__inv_1
 
-* The RSD comparators strobe about 1.4 ns into the window, so that the sampling set's top
-* plates are fully open. An earlier strobe kicked the residue as it was sampled, which
-* showed as an RSD gain 1.5% high at 0.8 ns and as 0.1 V errors at 0.3 ns.
+* The RSD comparators strobe 2.64 ns after the early phase falls at typical, when the
+* sampling set's top plates are fully open. An earlier strobe kicked the residue as it was
+* sampled: 0.1 V errors from a strobe 0.3 ns after the edge, an RSD gain 1.5% high from one
+* with the flash's delay.
 XIRD WIN VSSD VSSD VDDD VDDD WINC sky130_fd_sc_hd__inv_1
 XRRD WINC WINS VSSD sky130_fd_pr__res_high_po_0p69 l=22
 XCRD WINS VSSD sky130_fd_pr__cap_mim_m3_1 w=10 l=10

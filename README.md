@@ -132,9 +132,9 @@ The budget is 12 s of one thread for each simulated microsecond of the whole con
 | Run | Measured | Budget |
 |---|---|---|
 | `signoff sim signoff/kunpipe.toml trim --corner tt`, schematic, at commit e146b99, sharing the 8 cores with a sweep of the short benches | 50 min wall and 315 CPU-minutes for 39 conversions of 6.2 to 7.2 us | 20 min a corner |
-| Trim bench at tt in the `.ci/run` above, sharing the cores with the other benches | 61 min wall for 39 conversions | 20 min a corner |
-| One normal conversion at tt (the trim bench's deck with `rusage all` added, 5 runs sharing the cores) | 44 s of netlist expansion, then 276 s of analysis for 6.2 us, so 45 s a simulated us | 12 s a us |
-| Supply bench of an earlier `.ci/run` (commit 5475c53, 20.1 us, 14 runs sharing the 8 cores) | 1816 s of analysis, so 90 s a simulated us | 12 s a us |
+| Trim bench at tt in the `.ci/run` above, schematic, sharing the cores with the other benches | 61 min wall for 39 conversions | 20 min a corner |
+| One normal conversion at tt, schematic (the trim bench's deck with `rusage all` added, 5 runs sharing the cores) | 44 s of netlist expansion, then 276 s of analysis for 6.2 us, so 45 s a simulated us | 12 s a us |
+| Supply bench of an earlier `.ci/run`, schematic (commit 5475c53, 20.1 us, 14 runs sharing the 8 cores) | 1816 s of analysis, so 90 s a simulated us | 12 s a us |
 
 The time goes to three places:
 

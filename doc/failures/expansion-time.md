@@ -8,6 +8,6 @@ Each kit transistor and poly resistor is a subcircuit that carries its own model
 
 ## Fix
 
-- The clock generator takes its delays from a poly resistor and a MIM capacitor between two inverters. The non-overlap gap is 6.0 ns at typical and 4.7 ns at the fast corner (`clock_overlap`).
+- The clock generator takes its delays from a poly resistor and a MIM capacitor between two inverters. The non-overlap gap is 6.0 ns at typical and 4.7 ns at the fast corner (`signoff sim` of `clock_overlap`, schematic).
 - The ladder's main segments are one 144 um device each, the four 35 um units of the layout in series. Runs of fine-string units between two used taps are one device, lengthened for the contact heads that they save, so each tap keeps its nominal voltage.
 - The controller's own output cells drive CODE, FINE, DONE and CAL_DONE, so the top level has no buffers on them.
