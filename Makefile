@@ -3,10 +3,12 @@
 PYTHON ?= python3
 IVERILOG ?= iverilog
 RTL := rtl/controller.sv rtl/controller_cosim.sv
+LAYOUT := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps test logic signoff clean
+.PHONY: all deps test logic layout signoff clean
 
-all: build/rtl/controller.vvp
+all: build/rtl/controller.vvp $(LAYOUT)
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -18,6 +20,14 @@ build/rtl/controller.vvp: $(RTL)
 build/rtl/controller_tb.vvp: benches/controller_tb.sv rtl/controller.sv
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ $^
+
+# Draw each cell from its Magic script
+layout: $(LAYOUT)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(dir $@)
+	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { echo "$< wrote no $@"; exit 1; }
 
 logic: build/rtl/controller_tb.vvp
 	vvp -n $<
