@@ -1,16 +1,50 @@
 * Front MDAC capacitor array
 .subckt front_array AINP AINN OUTP OUTN SUMP SUMN VR2 VREFN VTF S2 S4 S8 S16 S32 S64
-+ TRK TOP AMPF U1H U1HB U1L U1LB U2H U2HB U2L U2LB U3H U3HB U3L U3LB
-+ OFF0 OFF1 OFF2 OFF3 OFF4 OFF5 VDDA VSSA
++ TRK TRKB TOP TOPB AMPF AMPFB U1H U1HB U1L U1LB U2H U2HB U2L U2LB U3H U3HB U3L U3LB
++ OX0 OX1 OX2 OX3 OX4 OX5 OXB0 OXB1 OXB2 OXB3 OXB4 OXB5 VDDA VSSA
 
-* Control complements
-XITRK TRK VSSA VSSA VDDA VDDA TRKB sky130_fd_sc_hd__inv_2
-XITOP TOP VSSA VSSA VDDA VDDA TOPB sky130_fd_sc_hd__inv_1
-XIAMP AMPF VSSA VSSA VDDA VDDA AMPFB sky130_fd_sc_hd__inv_1
-
-* Feedback unit, 20 sub-units of 13 fF so every ratio here is an integer
-XCFP SUMP BFP sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 m=20 mult=20
-XCFN SUMN BFN sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 m=20 mult=20
+* Feedback unit, 20 sub-units of 13 fF so every ratio here is an integer.
+* Sub-units are separate instances so that their mismatch averages.
+XCFP0 SUMP BFP sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCFP1 SUMP BFP sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCFP2 SUMP BFP sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCFP3 SUMP BFP sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCFP4 SUMP BFP sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCFP5 SUMP BFP sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCFP6 SUMP BFP sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCFP7 SUMP BFP sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCFP8 SUMP BFP sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCFP9 SUMP BFP sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCFP10 SUMP BFP sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCFP11 SUMP BFP sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCFP12 SUMP BFP sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCFP13 SUMP BFP sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCFP14 SUMP BFP sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCFP15 SUMP BFP sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCFP16 SUMP BFP sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCFP17 SUMP BFP sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCFP18 SUMP BFP sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCFP19 SUMP BFP sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCFN0 SUMN BFN sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCFN1 SUMN BFN sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCFN2 SUMN BFN sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCFN3 SUMN BFN sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCFN4 SUMN BFN sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCFN5 SUMN BFN sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCFN6 SUMN BFN sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCFN7 SUMN BFN sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCFN8 SUMN BFN sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCFN9 SUMN BFN sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCFN10 SUMN BFN sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCFN11 SUMN BFN sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCFN12 SUMN BFN sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCFN13 SUMN BFN sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCFN14 SUMN BFN sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCFN15 SUMN BFN sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCFN16 SUMN BFN sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCFN17 SUMN BFN sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCFN18 SUMN BFN sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCFN19 SUMN BFN sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
 XSFPT AINP BFP TRK TRKB VDDA VSSA tgate
 XSFNT AINN BFN TRK TRKB VDDA VSSA tgate
 XSFPO BFP OUTP AMPF AMPFB VDDA VSSA tgate
@@ -21,10 +55,46 @@ XSTP SUMP VTF TOP TOPB VDDA VSSA tgate
 XSTN SUMN VTF TOP TOPB VDDA VSSA tgate
 
 * DAC unit 1, halves a and b
-XC1PA SUMP B1PA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 m=10 mult=10
-XC1PB SUMP B1PB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 m=10 mult=10
-XC1NA SUMN B1NA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 m=10 mult=10
-XC1NB SUMN B1NB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 m=10 mult=10
+XC1PA0 SUMP B1PA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC1PA1 SUMP B1PA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC1PA2 SUMP B1PA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC1PA3 SUMP B1PA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC1PA4 SUMP B1PA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC1PA5 SUMP B1PA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC1PA6 SUMP B1PA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC1PA7 SUMP B1PA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC1PA8 SUMP B1PA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC1PA9 SUMP B1PA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC1PB0 SUMP B1PB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC1PB1 SUMP B1PB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC1PB2 SUMP B1PB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC1PB3 SUMP B1PB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC1PB4 SUMP B1PB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC1PB5 SUMP B1PB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC1PB6 SUMP B1PB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC1PB7 SUMP B1PB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC1PB8 SUMP B1PB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC1PB9 SUMP B1PB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC1NA0 SUMN B1NA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC1NA1 SUMN B1NA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC1NA2 SUMN B1NA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC1NA3 SUMN B1NA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC1NA4 SUMN B1NA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC1NA5 SUMN B1NA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC1NA6 SUMN B1NA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC1NA7 SUMN B1NA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC1NA8 SUMN B1NA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC1NA9 SUMN B1NA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC1NB0 SUMN B1NB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC1NB1 SUMN B1NB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC1NB2 SUMN B1NB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC1NB3 SUMN B1NB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC1NB4 SUMN B1NB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC1NB5 SUMN B1NB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC1NB6 SUMN B1NB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC1NB7 SUMN B1NB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC1NB8 SUMN B1NB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC1NB9 SUMN B1NB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
 XS1PAT AINP B1PA TRK TRKB VDDA VSSA tgate
 XS1PBT AINP B1PB TRK TRKB VDDA VSSA tgate
 XS1NAT AINN B1NA TRK TRKB VDDA VSSA tgate
@@ -40,10 +110,46 @@ XM1NBR B1NB U1LB VR2 VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58
 XM1NBG B1NB U1L VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * DAC unit 2
-XC2PA SUMP B2PA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 m=10 mult=10
-XC2PB SUMP B2PB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 m=10 mult=10
-XC2NA SUMN B2NA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 m=10 mult=10
-XC2NB SUMN B2NB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 m=10 mult=10
+XC2PA0 SUMP B2PA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC2PA1 SUMP B2PA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC2PA2 SUMP B2PA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC2PA3 SUMP B2PA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC2PA4 SUMP B2PA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC2PA5 SUMP B2PA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC2PA6 SUMP B2PA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC2PA7 SUMP B2PA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC2PA8 SUMP B2PA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC2PA9 SUMP B2PA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC2PB0 SUMP B2PB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC2PB1 SUMP B2PB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC2PB2 SUMP B2PB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC2PB3 SUMP B2PB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC2PB4 SUMP B2PB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC2PB5 SUMP B2PB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC2PB6 SUMP B2PB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC2PB7 SUMP B2PB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC2PB8 SUMP B2PB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC2PB9 SUMP B2PB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC2NA0 SUMN B2NA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC2NA1 SUMN B2NA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC2NA2 SUMN B2NA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC2NA3 SUMN B2NA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC2NA4 SUMN B2NA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC2NA5 SUMN B2NA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC2NA6 SUMN B2NA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC2NA7 SUMN B2NA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC2NA8 SUMN B2NA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC2NA9 SUMN B2NA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC2NB0 SUMN B2NB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC2NB1 SUMN B2NB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC2NB2 SUMN B2NB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC2NB3 SUMN B2NB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC2NB4 SUMN B2NB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC2NB5 SUMN B2NB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC2NB6 SUMN B2NB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC2NB7 SUMN B2NB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC2NB8 SUMN B2NB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC2NB9 SUMN B2NB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
 XS2PAT AINP B2PA TRK TRKB VDDA VSSA tgate
 XS2PBT AINP B2PB TRK TRKB VDDA VSSA tgate
 XS2NAT AINN B2NA TRK TRKB VDDA VSSA tgate
@@ -58,10 +164,46 @@ XM2NBR B2NB U2LB VR2 VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58
 XM2NBG B2NB U2L VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * DAC unit 3
-XC3PA SUMP B3PA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 m=10 mult=10
-XC3PB SUMP B3PB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 m=10 mult=10
-XC3NA SUMN B3NA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 m=10 mult=10
-XC3NB SUMN B3NB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 m=10 mult=10
+XC3PA0 SUMP B3PA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC3PA1 SUMP B3PA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC3PA2 SUMP B3PA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC3PA3 SUMP B3PA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC3PA4 SUMP B3PA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC3PA5 SUMP B3PA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC3PA6 SUMP B3PA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC3PA7 SUMP B3PA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC3PA8 SUMP B3PA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC3PA9 SUMP B3PA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC3PB0 SUMP B3PB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC3PB1 SUMP B3PB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC3PB2 SUMP B3PB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC3PB3 SUMP B3PB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC3PB4 SUMP B3PB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC3PB5 SUMP B3PB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC3PB6 SUMP B3PB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC3PB7 SUMP B3PB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC3PB8 SUMP B3PB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC3PB9 SUMP B3PB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC3NA0 SUMN B3NA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC3NA1 SUMN B3NA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC3NA2 SUMN B3NA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC3NA3 SUMN B3NA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC3NA4 SUMN B3NA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC3NA5 SUMN B3NA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC3NA6 SUMN B3NA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC3NA7 SUMN B3NA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC3NA8 SUMN B3NA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC3NA9 SUMN B3NA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC3NB0 SUMN B3NB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC3NB1 SUMN B3NB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC3NB2 SUMN B3NB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC3NB3 SUMN B3NB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC3NB4 SUMN B3NB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC3NB5 SUMN B3NB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC3NB6 SUMN B3NB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC3NB7 SUMN B3NB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC3NB8 SUMN B3NB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XC3NB9 SUMN B3NB sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
 XS3PAT AINP B3PA TRK TRKB VDDA VSSA tgate
 XS3PBT AINP B3PB TRK TRKB VDDA VSSA tgate
 XS3NAT AINN B3NA TRK TRKB VDDA VSSA tgate
@@ -77,18 +219,7 @@ XM3NBG B3NB U3L VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 
 * Offset DAC: one sub-unit per bit over a doubling tap span, 1 mV per code at the input.
 * The positive side moves from its tap to VREFN for a set bit, the negative side the other way.
-XX0 AMPF OFF0 VSSA VSSA VDDA VDDA OX0 sky130_fd_sc_hd__xor2_1
-XX1 AMPF OFF1 VSSA VSSA VDDA VDDA OX1 sky130_fd_sc_hd__xor2_1
-XX2 AMPF OFF2 VSSA VSSA VDDA VDDA OX2 sky130_fd_sc_hd__xor2_1
-XX3 AMPF OFF3 VSSA VSSA VDDA VDDA OX3 sky130_fd_sc_hd__xor2_1
-XX4 AMPF OFF4 VSSA VSSA VDDA VDDA OX4 sky130_fd_sc_hd__xor2_1
-XX5 AMPF OFF5 VSSA VSSA VDDA VDDA OX5 sky130_fd_sc_hd__xor2_1
-XIX0 OX0 VSSA VSSA VDDA VDDA OXB0 sky130_fd_sc_hd__inv_1
-XIX1 OX1 VSSA VSSA VDDA VDDA OXB1 sky130_fd_sc_hd__inv_1
-XIX2 OX2 VSSA VSSA VDDA VDDA OXB2 sky130_fd_sc_hd__inv_1
-XIX3 OX3 VSSA VSSA VDDA VDDA OXB3 sky130_fd_sc_hd__inv_1
-XIX4 OX4 VSSA VSSA VDDA VDDA OXB4 sky130_fd_sc_hd__inv_1
-XIX5 OX5 VSSA VSSA VDDA VDDA OXB5 sky130_fd_sc_hd__inv_1
+* OX is AMPF xor the bit, and OXB its complement, both made outside the array.
 
 XCO0P SUMP BO0P sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
 XCO0N SUMN BO0N sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
