@@ -17,7 +17,6 @@ vs32 s32 0 {vrefn + 12*(vrefp - vrefn)/16}
 vs64 s64 0 {vrefn + 14*(vrefp - vrefn)/16}
 
 * Tracking with the top plates released, so every bottom plate is driven
-* and the summing nodes see only their own devices and wiring
 vhi hi 0 {vdd}
 vlo lo 0 0
 
@@ -29,35 +28,40 @@ xarray ainp ainn outp outn sump sumn vr2 vrefn vtf s2 s4 s8 s16 s32 s64
 + hi lo lo hi lo hi lo lo lo lo lo lo lo lo lo lo lo lo
 + lo lo lo lo lo lo hi hi hi hi hi hi vdda 0 front_array
 
-* Reference: the 86 drawn units of one side, with no wiring
-vref ref 0 dc 0.45 ac 0
-xref ref 0 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 m=86
-
 .control
 set num_threads=1
 
-* Each node in turn, the others held
+* Each side in turn. The sources behind that side's bottom plates move with
+* its summing node, so the units carry no current and only the capacitance
+* to fixed nodes is measured.
 alter @vsump[acmag] = 1
-alter @vref[acmag] = 1
+alter @vainp[acmag] = 1
+alter @vvrefn[acmag] = 1
 ac lin 1 1meg 1meg
 let sump_ff = -1e15*imag(i(vsump))/(2*pi*1e6)
-let units_ff = -1e15*imag(i(vref))/(2*pi*1e6)
 set sump_value = $&sump_ff
-set units_value = $&units_ff
-alter @vsump[acmag] = 0
-alter @vsumn[acmag] = 1
-ac lin 1 1meg 1meg
-let sumn_ff = -1e15*imag(i(vsumn))/(2*pi*1e6)
 
-* Parasitics in fF beside the drawn units
-let units_ff = $units_value
-let sump_parasitic_ff = $sump_value - units_ff
-let sumn_parasitic_ff = sumn_ff - units_ff
+alter @vsump[acmag] = 0
+alter @vainp[acmag] = 0
+alter @vvrefn[acmag] = 0
+alter @vsumn[acmag] = 1
+alter @vainn[acmag] = 1
+alter @vs2[acmag] = 1
+alter @vs4[acmag] = 1
+alter @vs8[acmag] = 1
+alter @vs16[acmag] = 1
+alter @vs32[acmag] = 1
+alter @vs64[acmag] = 1
+ac lin 1 1meg 1meg
+let sumn_parasitic_ff = -1e15*imag(i(vsumn))/(2*pi*1e6)
+let sump_parasitic_ff = $sump_value
+
+* Larger side
 let summing_parasitic_ff = sump_parasitic_ff
 if sumn_parasitic_ff > sump_parasitic_ff
   let summing_parasitic_ff = sumn_parasitic_ff
 end
-print units_ff sump_parasitic_ff sumn_parasitic_ff summing_parasitic_ff
+print sump_parasitic_ff sumn_parasitic_ff summing_parasitic_ff
 quit
 .endc
 .end

@@ -97,11 +97,13 @@ proc bottom_net {token side} {
 }
 
 # Array geometry
-set pitch_x 5000
+set pitch_x 5600
 set plate_half_x 2130
 set plate_half_y 1400
 set track_pitch 700
 set track_width 340
+# Tracks keep 1.25 um from the plates, as the MIM rules ask of unrelated metal3
+set track_margin 1420
 set stub_x 1870
 set top_x -730
 set columns 24
@@ -128,8 +130,8 @@ for {set r 0} {$r < 8} {incr r} {
         set y [expr {$y + 2 * $plate_half_y + 1500}]
     } else {
         set count [expr {[llength [lindex $row_nets [expr {$r - 1}]]] + [llength [lindex $row_nets $r]]}]
-        set height [expr {1040 + ($count - 1) * $track_pitch}]
-        lappend channel_base [expr {$y + $plate_half_y + 520}]
+        set height [expr {2 * $track_margin + ($count - 1) * $track_pitch}]
+        lappend channel_base [expr {$y + $plate_half_y + $track_margin}]
         set y [expr {$y + 2 * $plate_half_y + $height}]
     }
     lappend row_y $y
@@ -197,8 +199,9 @@ for {set i 0} {$i < 13} {incr i} {
     set trunk_x([lindex $p_nets $i]) [expr {$left_edge - 1500 - $i * 1000}]
     set trunk_x([lindex $n_nets $i]) [expr {$right_edge + 1500 + $i * 1000}]
 }
-set trunk_x(SUMP) [expr {$left_edge - 1500 - 12 * 1000 - 1800}]
-set trunk_x(SUMN) [expr {$right_edge + 1500 + 12 * 1000 + 1800}]
+# Summing trunks 5 um from the nearest bottom plate trunk, to keep coupling off one unit
+set trunk_x(SUMP) [expr {$left_edge - 1500 - 12 * 1000 - 5000}]
+set trunk_x(SUMN) [expr {$right_edge + 1500 + 12 * 1000 + 5000}]
 set trunk_x(VSSA) [expr {$trunk_x(SUMP) - 2400}]
 
 # Stubs from each unit's bottom contact to its channel track
@@ -248,13 +251,13 @@ for {set r 0} {$r < 8} {incr r} {
         via via4 1180 [expr {[column_x [expr {$c + 1}]] + $top_x}] $yy
     }
     if {[lindex $sides $r] eq "P"} {
-        rect metal5 [expr {$trunk_x(SUMP) - 700}] [expr {$yy - 800}] \
+        rect metal5 [expr {$trunk_x(SUMP) - 1000}] [expr {$yy - 800}] \
             [expr {[column_x 22] + 300}] [expr {$yy + 800}]
         via via4 1180 $trunk_x(SUMP) $yy
         lappend trunk_top(SUMP) $yy
     } else {
         rect metal5 [expr {[column_x 1] - 2000}] [expr {$yy - 800}] \
-            [expr {$trunk_x(SUMN) + 700}] [expr {$yy + 800}]
+            [expr {$trunk_x(SUMN) + 1000}] [expr {$yy + 800}]
         via via4 1180 $trunk_x(SUMN) $yy
         lappend trunk_top(SUMN) $yy
     }
@@ -262,7 +265,7 @@ for {set r 0} {$r < 8} {incr r} {
 
 # Dummy ring to the VSSA trunk through metal5
 via via4 1180 [expr {[column_x 0] + $top_x}] $ring_bottom
-rect metal5 [expr {$trunk_x(VSSA) - 700}] [expr {$ring_bottom - 800}] \
+rect metal5 [expr {$trunk_x(VSSA) - 1000}] [expr {$ring_bottom - 800}] \
     [expr {[column_x 0] + 300}] [expr {$ring_bottom + 800}]
 via via4 1180 $trunk_x(VSSA) $ring_bottom
 lappend trunk_top(VSSA) $ring_bottom
