@@ -8,16 +8,15 @@ SPAN_TARGET = 384.0
 class Search:
     """MSB-first search of a code whose reading crosses a target, keeping the nearer final code.
 
-    rising is True when the reading grows with the code. Every reading is one conversion,
-    taken once and kept, because the trim has no averaging. With a lookahead of n, the
-    readings that the next n decisions may need are taken together, so measure_many can
-    convert them in parallel; the decisions, and so the code found, are those of the plain
-    search.
+    measure_many(codes) returns one reading for each code. rising is True when the reading
+    grows with the code. Every reading is one conversion, taken once and kept, because the
+    trim has no averaging. With a lookahead of n, the readings that the next n decisions may
+    need are taken together, so they can be converted in parallel; the decisions, and so the
+    code found, are those of the plain search.
     """
 
-    def __init__(self, measure, target, rising, bits=BITS, lookahead=1, measure_many=None):
-        self.measure = measure
-        self.measure_many = measure_many or (lambda codes: [measure(code) for code in codes])
+    def __init__(self, measure_many, target, rising, bits=BITS, lookahead=1):
+        self.measure_many = measure_many
         self.target = target
         self.rising = rising
         self.bits = bits
@@ -73,17 +72,16 @@ class Search:
         return min(candidates, key=lambda candidate: abs(self.reading(candidate) - self.target))
 
 
-def offset_search(convert_mid, lookahead=1, convert_many=None):
-    """Offset DAC code for x(T8/T8) nearest 512; convert_mid(code) returns x. A higher code raises x."""
-    search = Search(convert_mid, OFFSET_TARGET, rising=True, lookahead=lookahead, measure_many=convert_many)
+def offset_search(convert_mid, lookahead=1):
+    """Offset DAC code for x(T8/T8) nearest 512; convert_mid(codes) returns x for each. A higher code raises x."""
+    search = Search(convert_mid, OFFSET_TARGET, rising=True, lookahead=lookahead)
     code = search.run()
     return code, search.readings
 
 
-def gain_search(convert_gain, x_mid, lookahead=1, convert_many=None):
+def gain_search(convert_gain, x_mid, lookahead=1):
     """Ref2 trim code for x(T14/T2) - x(T8) nearest 384. A higher code raises VR2 and lowers the span."""
-    many = convert_many and (lambda codes: [x - x_mid for x in convert_many(codes)])
-    search = Search(lambda code: convert_gain(code) - x_mid, SPAN_TARGET, rising=False,
-                    lookahead=lookahead, measure_many=many)
+    search = Search(lambda codes: [x - x_mid for x in convert_gain(codes)], SPAN_TARGET, rising=False,
+                    lookahead=lookahead)
     code = search.run()
     return code, search.readings

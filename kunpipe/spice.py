@@ -34,10 +34,16 @@ def check_log(text):
         raise SimulationError(f"ngspice reported: {bad.group(0).strip()}")
 
 
+# The kit's init, which signoff's own decks get from their folder. Without it ngspice runs
+# without the compatibility mode and spends minutes expanding the kit's subcircuits.
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+
 def run(deck, folder, expected):
     """Run one deck in its own folder on one thread and return the expected figures."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "run.sp").write_text(deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=environment)

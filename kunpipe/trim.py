@@ -11,7 +11,8 @@ from pathlib import Path
 from kunpipe import correction, search, spice
 
 ROOT = Path(__file__).resolve().parent.parent
-PARENTS = ["netlist/flash.spice", "netlist/front_mdac.spice", "netlist/rsd_stage.spice", "netlist/kunpipe.spice"]
+PARENTS = ["netlist/flash.spice", "netlist/front_mdac.spice", "netlist/rsd_stage.spice", "netlist/strobes.spice",
+           "netlist/kunpipe.spice"]
 INPUTS = [-0.75, -0.42, -0.21, -0.04, 0.05, 0.23, 0.44, 0.75]
 LSB = 1.6 / 1024
 INJECTED_OFFSET = 0.020
@@ -22,20 +23,25 @@ INJECTED_VR2 = 0.03
 FIRST_EDGE = 50e-9
 PUBLISHED = {False: 6, True: 7}
 
-# The analysis runs from the control block and quits there, because batch mode would
-# run a .tran line a second time and print every measure again
-OPTIONS = "method=gear reltol=1e-3"
+# Solver settings: options and xtrtol, which overrides the trtol of 1 that any XSPICE
+# device forces. The bench runs "fast", which the convergence run compares with "reference".
+SOLVERS = {
+    "reference": ("klu method=gear reltol=1e-4", None),
+    "gear": ("klu method=gear reltol=1e-3", None),
+    "fast": ("klu method=trap reltol=1e-3", 5),
+}
+SOLVER = "fast"
 STEP = "10n"
 
 # Decisions of each search taken in one round of parallel conversions
-LOOKAHEAD = 3
+LOOKAHEAD = 2
 
 PINS = ["code9", "code8", "code7", "code6", "code5", "code4", "code3", "code2", "code1", "code0", "fine2", "fine1", "fine0"]
 FLASH = ["q1", "q2", "q3", "q4", "q5", "q6"]
 
 
-def trim_netlist():
-    """The top level with 20 mV in series with the input_mux outputs and Ref2's output raised by 3%."""
+def trim_netlist(offset_volts=INJECTED_OFFSET, vr2_share=INJECTED_VR2):
+    """The top level with an offset in series with the input_mux outputs and Ref2's output raised by a share."""
     text = "\n".join((ROOT / name).read_text() for name in PARENTS)
     text, muxes = re.subn(r"(?im)^(XMUX\s.*?)\bAINP\s+AINN\b", r"\1AINP_MUX AINN_MUX", text)
     text, refs = re.subn(r"(?im)^(XREF2\s+VREFP\s+VREFN\s+)VR2\b", r"\1VR2_REF2", text)
@@ -43,9 +49,9 @@ def trim_netlist():
         raise spice.SimulationError("the top level has no single XMUX and XREF2 to inject errors into")
     injection = "\n".join([
         "* Injected errors of the trim bench",
-        f"VINJP AINP AINP_MUX {INJECTED_OFFSET / 2}",
-        f"VINJN AINN AINN_MUX {-INJECTED_OFFSET / 2}",
-        f"VINJR VR2 VR2_REF2 {{{INJECTED_VR2}*(vrefp-vrefn)}}",
+        f"VINJP AINP AINP_MUX {offset_volts / 2:g}",
+        f"VINJN AINN AINN_MUX {-offset_volts / 2:g}",
+        f"VINJR VR2 VR2_REF2 {{{vr2_share:g}*(vrefp-vrefn)}}",
         ".ends kunpipe",
     ])
     text, ends = re.subn(r"(?im)^\.ends\s+kunpipe\s*$", injection, text)
@@ -63,8 +69,9 @@ def bits(name, value, width):
     return [level(f"{name}{bit}", "{vdd}" if value >> bit & 1 else 0) for bit in reversed(range(width))]
 
 
-def conversion_deck(header, cells, top, volts, offset_code, ref_code, test, select):
+def conversion_deck(header, cells, top, volts, offset_code, ref_code, test, select, solver=SOLVER):
     """One conversion from the reset state. select: 0 input, 1 mid tap, 2 gain taps."""
+    options, xtrtol = SOLVERS[solver]
     cal_sel = {0: 3, 1: 1, 2: 2}[select]
     stop = FIRST_EDGE + PUBLISHED[test] * 1e-6 + 150e-9
     probe = stop - 50e-9
@@ -106,16 +113,19 @@ def conversion_deck(header, cells, top, volts, offset_code, ref_code, test, sele
         "+ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 fine2 fine1 fine0 done cal_done",
         "+ tq5 tq4 tq3 tq2 tq1 tq0 rq5 rq4 rq3 rq2 rq1 rq0 kunpipe",
         "",
-        f".option {OPTIONS}",
+        f".options {options}",
         ".save " + " ".join(f"v({pin})" for pin in PINS) + " " + " ".join(f"v(xdut.{node})" for node in FLASH),
         ".save i(VREFP) i(VREFN)",
         *(f".meas tran {pin} find v({pin}) at={probe:g}" for pin in PINS),
         *(f".meas tran {node} find v(xdut.{node}) at={flash_at:g}" for node in FLASH),
         f".meas tran iref_p avg i(VREFP) from={FIRST_EDGE:g} to={probe:g}",
         f".meas tran iref_n avg i(VREFN) from={FIRST_EDGE:g} to={probe:g}",
+        "* The analysis runs in the control block, which quits, so batch mode runs it once",
         ".control",
         "set num_threads=1",
+        *([f"set xtrtol={xtrtol}"] if xtrtol else []),
         f"tran {STEP} {stop:g}",
+        "rusage time totiter",
         "quit",
         ".endc",
         ".end",
@@ -124,7 +134,7 @@ def conversion_deck(header, cells, top, volts, offset_code, ref_code, test, sele
 
 
 class Bench:
-    def __init__(self, folder, header, cells, vdd):
+    def __init__(self, folder, header, cells, vdd, offset_volts=INJECTED_OFFSET, vr2_share=INJECTED_VR2):
         self.folder = Path(folder)
         self.header = header
         self.cells = cells
@@ -132,12 +142,12 @@ class Bench:
         self.count = 0
         self.lock = threading.Lock()
         self.top = self.folder / "kunpipe_trim.spice"
-        self.top.write_text(trim_netlist())
+        self.top.write_text(trim_netlist(offset_volts, vr2_share))
         self.vvp = ROOT / "build" / "rtl" / "controller.vvp"
         if not self.vvp.is_file():
             raise spice.SimulationError(f"{self.vvp} is missing; run make first")
 
-    def convert(self, volts, offset_code, ref_code, test, select, name=None):
+    def convert(self, volts, offset_code, ref_code, test, select, name=None, solver=SOLVER):
         with self.lock:
             self.count += 1
             name = name or f"step{self.count:02d}"
@@ -146,7 +156,7 @@ class Bench:
         link = folder / "controller.vvp"
         if not link.exists():
             link.symlink_to(self.vvp)
-        deck = conversion_deck(self.header, self.cells, self.top, volts, offset_code, ref_code, test, select)
+        deck = conversion_deck(self.header, self.cells, self.top, volts, offset_code, ref_code, test, select, solver)
         values = spice.run(deck, folder, PINS + FLASH + ["iref_p", "iref_n"])
         logic = {key: int(value > self.vdd / 2) for key, value in values.items() if key in PINS + FLASH}
         code = sum(logic[f"code{bit}"] << bit for bit in range(10))
@@ -161,6 +171,11 @@ class Bench:
         print(f"{name}: {volts:+.3f} V select {select} offset {offset_code} ref {ref_code} -> code {code}"
               f" x {result['x']:.4f} Df {result['flash_digit']}", flush=True)
         return result
+
+    def convert_many(self, jobs):
+        """Conversions side by side, one ngspice run each; a job is the arguments of convert."""
+        with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+            return list(pool.map(lambda job: self.convert(*job), jobs))
 
 
 def summarize(results):
@@ -178,24 +193,14 @@ def summarize(results):
     }
 
 
-def main():
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    if corner != "tt":
-        print(f"the trim bench runs at tt only until the corners are closed; nothing was simulated at {corner or 'no corner'}",
-              flush=True)
-        return 1
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    bench = Bench(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]))
-
-    def convert_many(jobs):
-        with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-            return list(pool.map(lambda job: bench.convert(*job), jobs))
+def trim(bench):
+    """Both searches, then the final conversions; returns the figures, or None if a check fails."""
 
     # Search the offset DAC at the mid tap, Ref2 at mid code
     print(f"offset search, {LOOKAHEAD} decisions a round", flush=True)
     offset_code, readings = search.offset_search(
-        lambda code: bench.convert(0.0, code, 32, True, 1)["x"], LOOKAHEAD,
-        lambda codes: [result["x"] for result in convert_many([(0.0, code, 32, True, 1) for code in codes])])
+        lambda codes: [result["x"] for result in bench.convert_many([(0.0, code, 32, True, 1) for code in codes])],
+        LOOKAHEAD)
     x_mid = readings[offset_code]
     print(f"offset search: code {offset_code}, x {x_mid:.4f}", flush=True)
 
@@ -203,23 +208,25 @@ def main():
     flash_digits = []
 
     def convert_gain(codes):
-        results = convert_many([(0.0, offset_code, code, True, 2) for code in codes])
+        results = bench.convert_many([(0.0, offset_code, code, True, 2) for code in codes])
         flash_digits.extend(result["flash_digit"] for result in results)
         return [result["x"] for result in results]
 
     print(f"gain search, {LOOKAHEAD} decisions a round", flush=True)
-    ref_code, spans = search.gain_search(lambda code: convert_gain([code])[0], x_mid, LOOKAHEAD, convert_gain)
+    ref_code, spans = search.gain_search(convert_gain, x_mid, LOOKAHEAD)
     print(f"gain search: code {ref_code}, span {spans[ref_code]:.4f}", flush=True)
     if set(flash_digits) != {3}:
         print(f"flash digits at T14/T2 were {sorted(set(flash_digits))}, not 3", flush=True)
-        return 1
+        return None
 
     # Convert the eight inputs, the mid tap and full scale in parallel with the codes found
     jobs = [(volts, offset_code, ref_code, False, 0, f"input{index}") for index, volts in enumerate(INPUTS)]
     jobs += [(-0.75, offset_code, ref_code, True, 0, "fine_low"), (0.75, offset_code, ref_code, True, 0, "fine_high"),
              (0.0, offset_code, ref_code, True, 1, "fine_mid")]
-    done = convert_many(jobs)
-    results = {job[-1]: result for job, result in zip(jobs, done)}
+    done = bench.convert_many(jobs)
+    results = {job[5]: result for job, result in zip(jobs, done)}
+    for index, volts in enumerate(INPUTS):
+        print(f"input {volts:+.2f} V: code {results[f'input{index}']['code']}, ideal {correction.ideal_code(volts)}")
 
     figures = summarize(results)
     figures.update({
@@ -230,12 +237,26 @@ def main():
         "iref_n_ua": max(result["iref_n"] for result in done) * 1e6,
         "conversions": bench.count,
     })
-    for index, volts in enumerate(INPUTS):
-        print(f"input {volts:+.2f} V: code {results[f'input{index}']['code']}, ideal {correction.ideal_code(volts)}")
+    return figures
+
+
+def main(arguments):
+    # The opposite injection is a record outside CI, which the bench runs with --opposite
+    sign = -1 if arguments == ["--opposite"] else 1
+    if arguments not in ([], ["--opposite"]):
+        print(f"unknown arguments {arguments}", flush=True)
+        return 2
+    bench = Bench(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                  float(os.environ["SIGNOFF_VDD"]), sign * INJECTED_OFFSET, sign * INJECTED_VR2)
+    print(f"trim at {os.environ.get('SIGNOFF_CORNER', 'no corner')}, injected {sign * INJECTED_OFFSET * 1e3:+g} mV"
+          f" and {sign * INJECTED_VR2 * 100:+g}%", flush=True)
+    figures = trim(bench)
+    if figures is None:
+        return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0 if all(math.isfinite(value) for value in figures.values()) else 1
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -17,30 +17,9 @@ XMUX VINP VINN T8 T14 T2 SELIN SELMID SELGAIN AINP AINN VDDA VSSA input_mux
 XREF2 VREFP VREFN VR2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IBREF VDDA VSSA ref2
 XBIAS IBF IBR IBREF VDDA VSSA bias
 
-* Clocks: comparators strobe in the window between early phases
+* Clocks and comparator strobes
 XCLOCKS CLK P1 P2 P1E P2E VDDD VSSD clockgen
-XGWIN P1E P2E VSSD VSSD VDDD VDDD WIN sky130_fd_sc_hd__nor2_1
-
-* The flash strobes 1.76 ns after the early phase falls at typical, after the front MDAC's
-* top plates open and 0.2 ns before its bottom plates let go of the inputs, whose kick it
-* would otherwise read.
-XIWD WIN VSSD VSSD VDDD VDDD WINB sky130_fd_sc_hd__inv_1
-XRWD WINB WINR VSSD sky130_fd_pr__res_high_po_0p69 l=10
-XCWD WINR VSSD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XIWDB WINR VSSD VSSD VDDD VDDD WIND sky130_fd_sc_hd__inv_1
-
-* The RSD comparators strobe 2.64 ns after the early phase falls at typical, when the
-* sampling set's top plates are fully open. An earlier strobe kicked the residue as it was
-* sampled: 0.1 V errors from a strobe 0.3 ns after the edge, an RSD gain 1.5% high from one
-* with the flash's delay.
-XIRD WIN VSSD VSSD VDDD VDDD WINC sky130_fd_sc_hd__inv_1
-XRRD WINC WINS VSSD sky130_fd_pr__res_high_po_0p69 l=22
-XCRD WINS VSSD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XIRDB WINS VSSD VSSD VDDD VDDD WINR2 sky130_fd_sc_hd__inv_1
-XGRCLK WINR2 VSSD VSSD VDDD VDDD RCLK sky130_fd_sc_hd__buf_2
-XGL1 P2 L1B VSSD VSSD VDDD VDDD L1 sky130_fd_sc_hd__nor2_1
-XGL1B P1 L1 VSSD VSSD VDDD VDDD L1B sky130_fd_sc_hd__nor2_1
-XGFCLK WIND L1 C0P VSSD VSSD VDDD VDDD FCLK sky130_fd_sc_hd__and3_2
+XSTROBES P1 P2 P1E P2E C0P FCLK RCLK VDDD VSSD strobes
 
 * Converter core
 XFLASH AINP AINN T3 T5 T7 T9 T11 T13 FCLK Q1 Q2 Q3 Q4 Q5 Q6 QB1 QB2 QB3 QB4 QB5 QB6 VDDA VSSA flash

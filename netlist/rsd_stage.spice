@@ -16,16 +16,27 @@ XGBT P1E RB_SMP1 VSSD VSSD VDDD VDDD BT sky130_fd_sc_hd__and2_1
 XGBA P2 RB_AMP2 VSSD VSSD VDDD VDDD BA sky130_fd_sc_hd__and2_2
 XGBCF BR BA VSSD VSSD VDDD VDDD BCF sky130_fd_sc_hd__or2_1
 
-* DAC halves from the held decisions
-XAH AA HI VSSD VSSD VDDD VDDD AH sky130_fd_sc_hd__and2_1
-XAHB AA HIB VSSD VSSD VDDD VDDD AHB sky130_fd_sc_hd__and2_1
-XAL AA LO VSSD VSSD VDDD VDDD AL sky130_fd_sc_hd__and2_1
-XALB AA LOB VSSD VSSD VDDD VDDD ALB sky130_fd_sc_hd__and2_1
-XBH BA HI VSSD VSSD VDDD VDDD BH sky130_fd_sc_hd__and2_1
-XBHB BA HIB VSSD VSSD VDDD VDDD BHB sky130_fd_sc_hd__and2_1
-XBL BA LO VSSD VSSD VDDD VDDD BL sky130_fd_sc_hd__and2_1
-XBLB BA LOB VSSD VSSD VDDD VDDD BLB sky130_fd_sc_hd__and2_1
-XIHOLD RUN_P VSSD VSSD VDDD VDDD HOLD sky130_fd_sc_hd__inv_1
+* Decisions for each set, held while that set amplifies
+* A decision strobed in a window belongs to the other set, so it must not reach the DAC of
+* the set that is still amplifying.
+XLAH HI P1 VSSD VSSD VDDD VDDD HA HAN sky130_fd_sc_hd__dlxbn_1
+XLAL LO P1 VSSD VSSD VDDD VDDD LA LAN sky130_fd_sc_hd__dlxbn_1
+XLBH HI P2 VSSD VSSD VDDD VDDD HB HBN sky130_fd_sc_hd__dlxbn_1
+XLBL LO P2 VSSD VSSD VDDD VDDD LB LBN sky130_fd_sc_hd__dlxbn_1
+
+* DAC halves
+XAH AA HA VSSD VSSD VDDD VDDD AH sky130_fd_sc_hd__and2_1
+XAHB AA HAN VSSD VSSD VDDD VDDD AHB sky130_fd_sc_hd__and2_1
+XAL AA LA VSSD VSSD VDDD VDDD AL sky130_fd_sc_hd__and2_1
+XALB AA LAN VSSD VSSD VDDD VDDD ALB sky130_fd_sc_hd__and2_1
+XBH BA HB VSSD VSSD VDDD VDDD BH sky130_fd_sc_hd__and2_1
+XBHB BA HBN VSSD VSSD VDDD VDDD BHB sky130_fd_sc_hd__and2_1
+XBL BA LB VSSD VSSD VDDD VDDD BL sky130_fd_sc_hd__and2_1
+XBLB BA LBN VSSD VSSD VDDD VDDD BLB sky130_fd_sc_hd__and2_1
+
+* Summing nodes held while idle and reset in every non-overlap
+* The reset clears the kick that a strobe leaves through the amplifying set's feedback unit.
+XGHOLD P1 P2 RUN_P VSSD VSSD VDDD VDDD HOLD sky130_fd_sc_hd__o21ai_1
 
 XARRAY FOUTP FOUTN OUTP OUTN SUMP SUMN VR2 VREFN VTR
 + AF AR ACF AT AA AH AHB AL ALB BR BCF BT BA BH BHB BL BLB HOLD VDDA VSSA rsd_array

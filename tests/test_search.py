@@ -26,8 +26,9 @@ class Converter:
         return (math.floor(8 * (512 + 512 * signal / vr2)) + 0.5) / 8
 
     def trim(self):
-        offset_code, readings = search.offset_search(lambda code: self.x(0.0, code, 32))
-        ref_code, _ = search.gain_search(lambda code: self.x(0.6, offset_code, code), readings[offset_code])
+        offset_code, readings = search.offset_search(lambda codes: [self.x(0.0, code, 32) for code in codes])
+        ref_code, _ = search.gain_search(lambda codes: [self.x(0.6, offset_code, code) for code in codes],
+                                         readings[offset_code])
         return offset_code, ref_code
 
     def errors(self, offset_code, ref_code):
@@ -71,9 +72,9 @@ def test_conversion_count_fits_the_bench():
 
 def test_missing_reading_fails():
     with pytest.raises(ValueError):
-        search.Search(lambda code: None, 512, rising=True).run()
+        search.Search(lambda codes: [None for code in codes], 512, rising=True).run()
     with pytest.raises(ValueError):
-        search.Search(lambda code: float("nan"), 512, rising=True).run()
+        search.Search(lambda codes: [float("nan") for code in codes], 512, rising=True).run()
 
 
 @pytest.mark.parametrize("lookahead, most", [(2, 5), (3, 9)])
@@ -90,10 +91,9 @@ def test_lookahead_finds_the_same_codes(offset_volts, vr2_error, lookahead, most
         return [converter.x(volts, fixed, code) for code in codes]
 
     ahead = Converter(offset_volts=offset_volts, vr2_error=vr2_error)
-    offset_code, readings = search.offset_search(lambda code: ahead.x(0.0, code, 32), lookahead=lookahead,
-                                                 convert_many=lambda codes: many(codes, ahead, 0.0, None))
-    ref_code, _ = search.gain_search(lambda code: ahead.x(0.6, offset_code, code), readings[offset_code], lookahead=lookahead,
-                                     convert_many=lambda codes: many(codes, ahead, 0.6, offset_code))
+    offset_code, readings = search.offset_search(lambda codes: many(codes, ahead, 0.0, None), lookahead=lookahead)
+    ref_code, _ = search.gain_search(lambda codes: many(codes, ahead, 0.6, offset_code), readings[offset_code],
+                                     lookahead=lookahead)
     print(f"codes {expected}, rounds {rounds}")
     assert (offset_code, ref_code) == expected
     assert len(rounds) == 2 * math.ceil(6 / lookahead)
@@ -102,4 +102,4 @@ def test_lookahead_finds_the_same_codes(offset_volts, vr2_error, lookahead, most
 
 def test_short_batch_fails():
     with pytest.raises(ValueError):
-        search.Search(lambda code: 0.0, 512, rising=True, lookahead=2, measure_many=lambda codes: [600.0]).run()
+        search.Search(lambda codes: [600.0], 512, rising=True, lookahead=2).run()

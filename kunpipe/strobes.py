@@ -1,0 +1,114 @@
+"""Strobe margins inside the comparator windows."""
+
+import os
+import sys
+from pathlib import Path
+
+# Comparator strobes, the switches that open as each window begins, and those that let go as it ends
+GROUPS = {
+    "flash": ("xdut.fclk", ["xdut.xfront.top"], ["xdut.xfront.trk"]),
+    "rsd": ("xdut.rclk", ["xdut.xrsd.at", "xdut.xrsd.bt"],
+            ["xdut.xrsd.aa", "xdut.xrsd.ba", "xdut.xrsd.af", "xdut.xrsd.ar", "xdut.xrsd.br"]),
+}
+
+# A switch edge further than this from a strobe belongs to another window
+REACH = 50e-9
+
+
+class MeasurementError(RuntimeError):
+    pass
+
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by vector name."""
+    lines = Path(path).read_text().split("\n")
+    names = [name.lower() for name in lines[0].split()]
+    if len(names) < 2 or names[0] != "time":
+        raise MeasurementError(f"{path} has no header of vector names")
+    names = [name[2:-1] if name.startswith("v(") and name.endswith(")") else name for name in names]
+    columns = {name: [] for name in names}
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasurementError(f"{path}, line {number}: {len(fields)} fields for {len(names)} vectors")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasurementError(f"{path}, line {number}: not a number") from None
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    if len(columns["time"]) < 2:
+        raise MeasurementError(f"{path} holds no waveform")
+    return columns
+
+
+def crossings(time, values, level, rising):
+    """Times at which values cross level in one direction, interpolated."""
+    found = []
+    for index in range(1, len(time)):
+        before, after = values[index - 1], values[index]
+        if (before < level <= after) if rising else (before > level >= after):
+            share = (level - before) / (after - before)
+            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return found
+
+
+def nearest(edges, moment):
+    near = [edge for edge in edges if abs(edge - moment) <= REACH]
+    return min(near, key=lambda edge: abs(edge - moment)) if near else None
+
+
+def margins(columns, strobe, early, late, level):
+    """Worst distance of any strobe from the last opening before it and the first release after it.
+
+    A strobe with no switch edge near it is idle and left out. One with a release but no opening
+    (the final comparator's) has only its late margin. A strobe after a release, or before an
+    opening, gives a negative margin.
+    """
+    for name in [strobe] + early + late:
+        if name not in columns:
+            raise MeasurementError(f"no waveform for {name}")
+    time = columns["time"]
+    opened = [crossings(time, columns[name], level, rising=False) for name in early]
+    released = [crossings(time, columns[name], level, rising=False) for name in late]
+    worst_early = worst_late = None
+    for moment in crossings(time, columns[strobe], level, rising=True):
+        openings = [edge for edge in (nearest(edges, moment) for edges in opened) if edge is not None]
+        releases = [edge for edge in (nearest(edges, moment) for edges in released) if edge is not None]
+        if not releases:
+            if openings:
+                raise MeasurementError(f"{strobe} at {moment * 1e9:.2f} ns has an opening but no release near it")
+            continue
+        late_margin = min(releases) - moment
+        worst_late = late_margin if worst_late is None else min(worst_late, late_margin)
+        if openings:
+            early_margin = moment - max(openings)
+            worst_early = early_margin if worst_early is None else min(worst_early, early_margin)
+    if worst_late is None:
+        raise MeasurementError(f"no strobe of {strobe} fell inside a window")
+    return worst_early, worst_late
+
+
+def main(path, vdd):
+    columns = read_table(path)
+    figures = {}
+    for group, (strobe, early, late) in GROUPS.items():
+        print(f"strobes: measuring {group} windows", flush=True)
+        worst_early, worst_late = margins(columns, strobe, early, late, vdd / 2)
+        if worst_early is None:
+            raise MeasurementError(f"no {group} strobe had an opening near it")
+        figures[f"{group}_early_ns"] = worst_early * 1e9
+        figures[f"{group}_late_ns"] = worst_late * 1e9
+    figures["strobe_margin_ns"] = min(figures.values())
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(Path(os.environ.get("SIGNOFF_DIR", ".")) / "strobes.txt", float(os.environ["SIGNOFF_VDD"]))
+    except (MeasurementError, OSError, KeyError) as error:
+        print(f"strobes: {error}", file=sys.stderr)
+        sys.exit(1)

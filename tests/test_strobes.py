@@ -1,0 +1,109 @@
+"""Strobe margins from switch and strobe waveforms."""
+
+from pathlib import Path
+
+import pytest
+
+from kunpipe import strobes
+
+CASES = Path(__file__).parent / "cases"
+NS = 1e-9
+
+
+def pulse_low(edges, fall, rise):
+    """A signal high except between fall and rise, as (time, volts) corners."""
+    return sorted(edges + [(fall - 0.05 * NS, 1.8), (fall + 0.05 * NS, 0.0), (rise - 0.05 * NS, 0.0), (rise + 0.05 * NS, 1.8)])
+
+
+def table(signals, stop=200 * NS, step=0.01 * NS):
+    """Columns sampled from piecewise-linear signals given as lists of (time, volts)."""
+    time = [index * step for index in range(int(stop / step) + 1)]
+    columns = {"time": time}
+    for name, corners in signals.items():
+        values = []
+        for moment in time:
+            value = corners[0][1]
+            for (t0, v0), (t1, v1) in zip(corners, corners[1:]):
+                if t0 <= moment <= t1:
+                    value = v0 + (v1 - v0) * (moment - t0) / (t1 - t0) if t1 > t0 else v1
+                    break
+                if moment > t1:
+                    value = v1
+            values.append(value)
+        columns[name] = values
+    return columns
+
+
+def strobe(rise):
+    return [(0, 0.0), (rise - 0.05 * NS, 0.0), (rise + 0.05 * NS, 1.8), (rise + 20 * NS, 1.8), (rise + 20.1 * NS, 0.0)]
+
+
+def switch_falling(at):
+    return [(0, 1.8), (at - 0.05 * NS, 1.8), (at + 0.05 * NS, 0.0)]
+
+
+def test_known_margins():
+    print("strobe 3 ns after the opening and 6 ns before the release")
+    columns = table({"s": strobe(53 * NS), "open": switch_falling(50 * NS), "release": switch_falling(59 * NS)})
+    early, late = strobes.margins(columns, "s", ["open"], ["release"], 0.9)
+    assert early == pytest.approx(3 * NS, abs=0.02 * NS)
+    assert late == pytest.approx(6 * NS, abs=0.02 * NS)
+
+
+def test_strobe_after_the_release_is_negative():
+    columns = table({"s": strobe(61 * NS), "open": switch_falling(50 * NS), "release": switch_falling(59 * NS)})
+    early, late = strobes.margins(columns, "s", ["open"], ["release"], 0.9)
+    assert early == pytest.approx(11 * NS, abs=0.02 * NS)
+    assert late == pytest.approx(-2 * NS, abs=0.02 * NS)
+
+
+@pytest.mark.parametrize("first, second", [(57 * NS, 54 * NS), (54 * NS, 57 * NS)])
+def test_worst_release_in_either_order(first, second):
+    columns = table({"s": strobe(52 * NS), "open": switch_falling(50 * NS),
+                     "a": switch_falling(first), "b": switch_falling(second)})
+    early, late = strobes.margins(columns, "s", ["open"], ["a", "b"], 0.9)
+    assert late == pytest.approx(2 * NS, abs=0.02 * NS)
+
+
+@pytest.mark.parametrize("first, second", [(52 * NS, 55 * NS), (55 * NS, 52 * NS)])
+def test_worst_strobe_in_either_order(first, second):
+    signals = {"s": strobe(first)[:3] + [(first + 1 * NS, 1.8), (first + 1.1 * NS, 0.0)]}
+    signals["s"] += [(second - 0.05 * NS + 100 * NS, 0.0), (second + 0.05 * NS + 100 * NS, 1.8)]
+    signals["open"] = [(0, 1.8), (49.95 * NS, 1.8), (50.05 * NS, 0.0), (100 * NS, 0.0), (100.1 * NS, 1.8),
+                       (149.95 * NS, 1.8), (150.05 * NS, 0.0)]
+    signals["release"] = [(0, 1.8), (57.95 * NS, 1.8), (58.05 * NS, 0.0), (100 * NS, 0.0), (100.1 * NS, 1.8),
+                          (157.95 * NS, 1.8), (158.05 * NS, 0.0)]
+    early, late = strobes.margins(table(signals), "s", ["open"], ["release"], 0.9)
+    assert early == pytest.approx(2 * NS, abs=0.02 * NS)
+    assert late == pytest.approx(3 * NS, abs=0.02 * NS)
+
+
+def test_idle_strobe_is_left_out():
+    columns = table({"s": [(0, 0.0), (9.95 * NS, 0.0), (10.05 * NS, 1.8), (20 * NS, 1.8), (20.1 * NS, 0.0),
+                           (152.95 * NS, 0.0), (153.05 * NS, 1.8)],
+                     "open": switch_falling(150 * NS), "release": switch_falling(159 * NS)})
+    early, late = strobes.margins(columns, "s", ["open"], ["release"], 0.9)
+    assert early == pytest.approx(3 * NS, abs=0.02 * NS)
+
+
+def test_no_strobe_in_a_window_fails():
+    columns = table({"s": [(0, 0.0)], "open": switch_falling(50 * NS), "release": switch_falling(59 * NS)})
+    with pytest.raises(strobes.MeasurementError):
+        strobes.margins(columns, "s", ["open"], ["release"], 0.9)
+
+
+def test_missing_waveform_fails():
+    columns = table({"s": strobe(53 * NS), "open": switch_falling(50 * NS)})
+    with pytest.raises(strobes.MeasurementError):
+        strobes.margins(columns, "s", ["open"], ["release"], 0.9)
+
+
+def test_reads_a_wrdata_table():
+    columns = strobes.read_table(CASES / "strobes_short.txt")
+    assert set(columns) == {"time", "xdut.fclk", "xdut.xfront.top"}
+    assert columns["xdut.fclk"][-1] == pytest.approx(1.8)
+
+
+def test_garbled_table_fails():
+    with pytest.raises(strobes.MeasurementError):
+        strobes.read_table(CASES / "strobes_garbled.txt")
