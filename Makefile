@@ -6,7 +6,7 @@ RTL := rtl/controller.sv rtl/controller_cosim.sv
 LAYOUT := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps test logic layout signoff clean
+.PHONY: all deps test logic layout array-ratios signoff clean
 
 all: build/rtl/controller.vvp $(LAYOUT)
 
@@ -28,6 +28,11 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(dir $@)
 	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "$< wrote no $@"; exit 1; }
+
+# Front array unit ratios on the extracted layout
+array-ratios: build/layout/front_array.gds
+	signoff extract signoff/front_array.toml front_array
+	$(PYTHON) -m kunpipe.array_ratios build/extracted/front_array.spice
 
 logic: build/rtl/controller_tb.vvp
 	vvp -n $<
