@@ -110,15 +110,53 @@ set columns 24
 
 proc column_x {c} { global pitch_x; return [expr {$c * $pitch_x}] }
 
-# Nets of each array row, in track order
-set row_nets {}
+# Routing groups. The feedback unit is routed as two halves, A and B, like
+# every DAC unit, so that each unit has two trunks and two tracks in every
+# channel and the routing couples the same to each unit's summing node.
+set f_count(P) 0
+set f_count(N) 0
 for {set r 0} {$r < 8} {incr r} {
-    set nets {}
-    foreach token [lindex $map $r] {
-        set net [bottom_net $token [lindex $sides $r]]
-        if {$net ne "" && [lsearch $nets $net] < 0} { lappend nets $net }
+    set side [lindex $sides $r]
+    set row [lindex $map $r]
+    for {set c 0} {$c < 22} {incr c} {
+        set token [lindex $row $c]
+        set group [bottom_net $token $side]
+        if {$token eq "F"} {
+            set group BF${side}_[lindex {A B} [expr {$f_count($side) % 2}]]
+            incr f_count($side)
+        }
+        set group_of($r,$c) $group
     }
-    lappend row_nets [lsort $nets]
+}
+proc group_net {group} { return [lindex [split $group _] 0] }
+
+# Track order of each row, nearest the row first. Each unit holds one pair
+# of positions (m, 7 - m) in every channel and a different m in each, so
+# over the four channels every unit holds each position once. Offset bits
+# take the positions farthest from the row.
+set unit_order {F 1 2 3}
+set row_groups {}
+for {set r 0} {$r < 8} {incr r} {
+    set side [lindex $sides $r]
+    set pair [expr {$r / 2}]
+    set slots [lrepeat 8 ""]
+    foreach unit $unit_order u {0 1 2 3} {
+        set m [expr {($u + $pair) % 4}]
+        if {$unit eq "F"} {
+            set halves [list BF${side}_A BF${side}_B]
+        } else {
+            set halves [list B$unit${side}A B$unit${side}B]
+        }
+        if {$pair % 2} { set halves [lreverse $halves] }
+        lset slots $m [lindex $halves 0]
+        lset slots [expr {7 - $m}] [lindex $halves 1]
+    }
+    set offsets {}
+    for {set c 0} {$c < 22} {incr c} {
+        set group $group_of($r,$c)
+        if {[string match BO* $group] && [lsearch $offsets $group] < 0} { lappend offsets $group }
+    }
+    lappend row_groups [concat $slots [lsort $offsets]]
 }
 
 # Row heights: rows 2k and 2k+1 share the channel between them
@@ -129,7 +167,7 @@ for {set r 0} {$r < 8} {incr r} {
     if {$r % 2 == 0} {
         set y [expr {$y + 2 * $plate_half_y + 1500}]
     } else {
-        set count [expr {[llength [lindex $row_nets [expr {$r - 1}]]] + [llength [lindex $row_nets $r]]}]
+        set count [expr {[llength [lindex $row_groups [expr {$r - 1}]]] + [llength [lindex $row_groups $r]]}]
         set height [expr {2 * $track_margin + ($count - 1) * $track_pitch}]
         lappend channel_base [expr {$y + $plate_half_y + $track_margin}]
         set y [expr {$y + 2 * $plate_half_y + $height}]
@@ -141,14 +179,15 @@ lappend row_y $y
 # row_y holds the bottom dummy row, array rows 0 to 7, the top dummy row
 proc array_row_y {r} { global row_y; return [lindex $row_y [expr {$r + 1}]] }
 
-# Track of a net in the channel of row r
-proc track_y {r net} {
-    global row_nets channel_base track_pitch
+# Track of a routing group in the channel of row r. The lower row's tracks
+# count up from its plates and the upper row's down from its own.
+proc track_y {r group} {
+    global row_groups channel_base track_pitch
     set pair [expr {$r / 2}]
-    set lower [lindex $row_nets [expr {2 * $pair}]]
-    set upper [lindex $row_nets [expr {2 * $pair + 1}]]
-    set order [concat $lower $upper]
-    return [expr {[lindex $channel_base $pair] + [lsearch $order $net] * $track_pitch}]
+    set lower [lindex $row_groups [expr {2 * $pair}]]
+    set upper [lindex $row_groups [expr {2 * $pair + 1}]]
+    set order [concat $lower [lreverse $upper]]
+    return [expr {[lindex $channel_base $pair] + [lsearch $order $group] * $track_pitch}]
 }
 
 # Every unit, dummies included
@@ -190,56 +229,67 @@ for {set r 0} {$r < 8} {incr r} {
     }
 }
 
-# Trunk positions: P nets on the left, N nets on the right
+# Trunk positions: P groups on the left, N groups on the right
 set p_nets {BFP B1PA B1PB B2PA B2PB B3PA B3PB BO0P BO1P BO2P BO3P BO4P BO5P}
 set n_nets {BFN B1NA B1NB B2NA B2NB B3NA B3NB BO0N BO1N BO2N BO3N BO4N BO5N}
+set p_groups [concat BFP_A BFP_B [lrange $p_nets 1 end]]
+set n_groups [concat BFN_A BFN_B [lrange $n_nets 1 end]]
 set left_edge [expr {[column_x 0] - $plate_half_x}]
 set right_edge [expr {[column_x 23] + $plate_half_x}]
-for {set i 0} {$i < 13} {incr i} {
-    set trunk_x([lindex $p_nets $i]) [expr {$left_edge - 1500 - $i * 1000}]
-    set trunk_x([lindex $n_nets $i]) [expr {$right_edge + 1500 + $i * 1000}]
+for {set i 0} {$i < 14} {incr i} {
+    set trunk_x([lindex $p_groups $i]) [expr {$left_edge - 1500 - $i * 1000}]
+    set trunk_x([lindex $n_groups $i]) [expr {$right_edge + 1500 + $i * 1000}]
 }
 # Summing trunks 5 um from the nearest bottom plate trunk, to keep coupling off one unit
-set trunk_x(SUMP) [expr {$left_edge - 1500 - 12 * 1000 - 5000}]
-set trunk_x(SUMN) [expr {$right_edge + 1500 + 12 * 1000 + 5000}]
+set trunk_x(SUMP) [expr {$left_edge - 1500 - 13 * 1000 - 5000}]
+set trunk_x(SUMN) [expr {$right_edge + 1500 + 13 * 1000 + 5000}]
 set trunk_x(VSSA) [expr {$trunk_x(SUMP) - 2400}]
 
 # Stubs from each unit's bottom contact to its channel track
 for {set r 0} {$r < 8} {incr r} {
-    set row [lindex $map $r]
-    set side [lindex $sides $r]
     set yy [array_row_y $r]
     for {set c 0} {$c < 22} {incr c} {
-        set net [bottom_net [lindex $row $c] $side]
-        if {$net eq ""} continue
+        set group $group_of($r,$c)
+        if {$group eq ""} continue
         set x [expr {[column_x [expr {$c + 1}]] + $stub_x}]
-        set ty [track_y $r $net]
+        set ty [track_y $r $group]
         if {$r % 2 == 0} {
             rect metal4 [expr {$x - 240}] [expr {$yy + 1300}] [expr {$x + 240}] [expr {$ty + 170}]
         } else {
             rect metal4 [expr {$x - 240}] [expr {$ty - 170}] [expr {$x + 240}] [expr {$yy - 1300}]
         }
         via via3 320 $x $ty
-        lappend reach($r,$net) $x
+        lappend reach($r,$group) $x
     }
 }
 
-# Channel tracks, out to the trunks
+# Channel tracks, out to the trunks. Every track spans the whole array, so
+# each unit's tracks have the same length whatever its sub-units' columns.
 set half_track [expr {$track_width / 2}]
+set near_stub [expr {[column_x 1] + $stub_x - 240}]
+set far_stub [expr {[column_x 22] + $stub_x + 240}]
 foreach key [array names reach] {
-    lassign [split $key ,] r net
-    set ty [track_y $r $net]
-    set xs [lsort -integer $reach($key)]
+    lassign [split $key ,] r group
+    set ty [track_y $r $group]
     if {[lindex $sides $r] eq "P"} {
-        set x1 [expr {$trunk_x($net) - 240}]
-        set x2 [expr {[lindex $xs end] + 240}]
+        set x1 [expr {$trunk_x($group) - 240}]
+        set x2 $far_stub
     } else {
-        set x1 [expr {[lindex $xs 0] - 240}]
-        set x2 [expr {$trunk_x($net) + 240}]
+        set x1 $near_stub
+        set x2 [expr {$trunk_x($group) + 240}]
     }
     rect metal3 $x1 [expr {$ty - $half_track}] $x2 [expr {$ty + $half_track}]
-    via via3 320 $trunk_x($net) $ty
-    lappend trunk_top($net) $ty
+    via via3 320 $trunk_x($group) $ty
+    lappend trunk_top($group) $ty
+}
+
+# Every trunk of a side rises to the same height, so each crosses the same summing strips
+foreach side {P N} groups [list $p_groups $n_groups] {
+    set top 0
+    foreach group $groups {
+        set top [expr {max($top, [lindex [lsort -integer $trunk_top($group)] end])}]
+    }
+    foreach group $groups { lappend trunk_top($group) $top }
 }
 
 # Top plates: one metal5 strip per row, joined on its side's trunk
@@ -316,23 +366,29 @@ set slot_pitch 1600
 set center_x [expr {([column_x 0] + [column_x 23]) / 2}]
 set slot_list {}
 set slot_xs {}
+set slot_offsets {}
 set p_slots [side_slots P]
 set n_slots [lreverse [side_slots N]]
 set count [llength $p_slots]
 for {set j 0} {$j < $count} {incr j} {
     lappend slot_list [lindex $p_slots $j]
     lappend slot_xs [expr {$center_x - 4500 - ($count - $j) * $slot_pitch + $slot_pitch / 2}]
+    lappend slot_offsets {-290 290}
 }
+# N slots mirror the P slots terminal for terminal, so that the summing
+# line has the same neighbours on both sides
 for {set j 0} {$j < $count} {incr j} {
     lappend slot_list [lindex $n_slots $j]
     lappend slot_xs [expr {$center_x + 4500 + $j * $slot_pitch + $slot_pitch / 2}]
+    lappend slot_offsets {290 -290}
 }
 
 # Bus tracks in metal2, 0.3 um wide on a 0.6 um pitch
 set n_gates {TRK TOP AMPF U1H U1HB U1L U1LB U2H U2HB U2L U2LB U3H U3HB U3L U3LB
     OX0 OX1 OX2 OX3 OX4 OX5 OXB0 OXB1 OXB2 OXB3 OXB4 OXB5}
 set p_gates {TRKB TOPB AMPFB OX0 OX1 OX2 OX3 OX4 OX5 OXB0 OXB1 OXB2 OXB3 OXB4 OXB5}
-set middle {VSSA VR2 VREFN S2 S4 S8 S16 S32 S64 AINP AINN OUTP OUTN VTF SUMP SUMN}
+# Summing buses sit among fixed nets, away from the bottom plate buses
+set middle {VSSA SUMP SUMN VR2 VREFN S2 S4 S8 S16 S32 S64 AINP AINN OUTP OUTN VTF}
 set bus_pitch 600
 for {set i 0} {$i < [llength $n_gates]} {incr i} {
     set n_bus_y([lindex $n_gates $i]) [expr {$i * $bus_pitch}]
@@ -368,7 +424,7 @@ proc contact_line {x y1 y2} {
     rect metal1 [expr {$x - 150}] $y1 [expr {$x + 150}] $y2
 }
 
-foreach slot $slot_list x $slot_xs {
+foreach slot $slot_list x $slot_xs offsets $slot_offsets {
     lassign $slot kind a b ngate pgate
 
     # nfet, diffusion tops aligned
@@ -401,7 +457,7 @@ foreach slot $slot_list x $slot_xs {
     } else {
         set line_top [expr {$mid_top + 300}]
     }
-    foreach net [list $a $b] dx {-290 290} {
+    foreach net [list $a $b] dx $offsets {
         set lx [expr {$x + $dx}]
         contact_line $lx [expr {$n_diff_top - 200}] $line_top
         via via1 260 $lx $mid_y($net)
@@ -441,10 +497,11 @@ foreach net {OX0 OX1 OX2 OX3 OX4 OX5 OXB0 OXB1 OXB2 OXB3 OXB4 OXB5} {
 }
 
 # Trunks down from the array to their middle buses
-foreach net [concat $p_nets $n_nets SUMP SUMN VSSA] {
-    set x $trunk_x($net)
+foreach group [concat $p_groups $n_groups SUMP SUMN VSSA] {
+    set net [group_net $group]
+    set x $trunk_x($group)
     set yb $mid_y($net)
-    set yt [lindex [lsort -integer $trunk_top($net)] end]
+    set yt [lindex [lsort -integer $trunk_top($group)] end]
     if {$net in {SUMP SUMN VSSA}} {
         set half 700
         set yt [expr {$yt + 700}]
