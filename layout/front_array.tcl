@@ -213,6 +213,18 @@ foreach c {0 23} {
     }
 }
 
+# Grounded metal4 between columns, joined to the ring at both ends. A unit's
+# bottom contact faces the top plate of the unit to its right, which is a
+# summing node inside the array and ground beside a dummy or a spare, so
+# without this shield the units at the row ends couple less.
+set shield_left 2660
+set shield_right 3260
+for {set c 0} {$c < 23} {incr c} {
+    set x [column_x $c]
+    rect metal4 [expr {$x + $shield_left}] [expr {$ring_bottom - 700}] \
+        [expr {$x + $shield_right}] [expr {$ring_top + 700}]
+}
+
 # Spares join the nearest dummy column
 for {set r 0} {$r < 8} {incr r} {
     set row [lindex $map $r]
@@ -240,7 +252,10 @@ for {set i 0} {$i < 14} {incr i} {
     set trunk_x([lindex $p_groups $i]) [expr {$left_edge - 1500 - $i * 1000}]
     set trunk_x([lindex $n_groups $i]) [expr {$right_edge + 1500 + $i * 1000}]
 }
-# Summing trunks 5 um from the nearest bottom plate trunk, to keep coupling off one unit
+# A grounded trunk closes each group, so that the summing trunk beyond it
+# couples to no bottom plate trunk and the last trunk has a neighbour like the rest
+set trunk_x(VSSA_P) [expr {$left_edge - 1500 - 14 * 1000}]
+set trunk_x(VSSA_N) [expr {$right_edge + 1500 + 14 * 1000}]
 set trunk_x(SUMP) [expr {$left_edge - 1500 - 13 * 1000 - 5000}]
 set trunk_x(SUMN) [expr {$right_edge + 1500 + 13 * 1000 + 5000}]
 set trunk_x(VSSA) [expr {$trunk_x(SUMP) - 2400}]
@@ -289,10 +304,11 @@ foreach side {P N} groups [list $p_groups $n_groups] {
     foreach group $groups {
         set top [expr {max($top, [lindex [lsort -integer $trunk_top($group)] end])}]
     }
-    foreach group $groups { lappend trunk_top($group) $top }
+    foreach group [concat $groups VSSA_$side] { lappend trunk_top($group) $top }
 }
 
-# Top plates: one metal5 strip per row, joined on its side's trunk
+# Top plates: one metal5 strip per row, joined on its side's trunk. Each
+# strip runs over both dummy columns, so the end units see it as the rest do.
 for {set r 0} {$r < 8} {incr r} {
     set yy [array_row_y $r]
     set row [lindex $map $r]
@@ -302,11 +318,11 @@ for {set r 0} {$r < 8} {incr r} {
     }
     if {[lindex $sides $r] eq "P"} {
         rect metal5 [expr {$trunk_x(SUMP) - 1000}] [expr {$yy - 800}] \
-            [expr {[column_x 22] + 300}] [expr {$yy + 800}]
+            [expr {[column_x 23] + 300}] [expr {$yy + 800}]
         via via4 1180 $trunk_x(SUMP) $yy
         lappend trunk_top(SUMP) $yy
     } else {
-        rect metal5 [expr {[column_x 1] - 2000}] [expr {$yy - 800}] \
+        rect metal5 [expr {[column_x 0] - 300}] [expr {$yy - 800}] \
             [expr {$trunk_x(SUMN) + 1000}] [expr {$yy + 800}]
         via via4 1180 $trunk_x(SUMN) $yy
         lappend trunk_top(SUMN) $yy
@@ -497,12 +513,12 @@ foreach net {OX0 OX1 OX2 OX3 OX4 OX5 OXB0 OXB1 OXB2 OXB3 OXB4 OXB5} {
 }
 
 # Trunks down from the array to their middle buses
-foreach group [concat $p_groups $n_groups SUMP SUMN VSSA] {
+foreach group [concat $p_groups $n_groups VSSA_P VSSA_N SUMP SUMN VSSA] {
     set net [group_net $group]
     set x $trunk_x($group)
     set yb $mid_y($net)
     set yt [lindex [lsort -integer $trunk_top($group)] end]
-    if {$net in {SUMP SUMN VSSA}} {
+    if {$group in {SUMP SUMN VSSA}} {
         set half 700
         set yt [expr {$yt + 700}]
     } else {
