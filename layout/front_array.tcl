@@ -190,10 +190,25 @@ proc track_y {r group} {
     return [expr {[lindex $channel_base $pair] + [lsearch $order $group] * $track_pitch}]
 }
 
+# Array columns 2, 4 and on to 22 are mirrored, so that every bottom plate
+# contact faces another unit's bottom contact and every top plate another
+# top plate. A contact that faced the next unit's top plate would couple to
+# the summing node inside a row and to ground beside a dummy or a spare.
+# Each unit and its turned twin stand in columns of either kind, so every
+# centroid stays at the array's centre.
+proc mirrored {c} { return [expr {$c % 2 == 1}] }
+proc unit_x {c offset} {
+    if {[mirrored $c]} { set offset [expr {-$offset}] }
+    return [expr {[column_x [expr {$c + 1}]] + $offset}]
+}
+
 # Every unit, dummies included
 for {set row 0} {$row < 10} {incr row} {
     for {set c 0} {$c < $columns} {incr c} {
         put front_array_unit [column_x $c] [lindex $row_y $row]
+        if {$row > 0 && $row < 9 && $c > 0 && $c < 23 && [mirrored [expr {$c - 1}]]} {
+            sideways
+        }
     }
 }
 
@@ -213,18 +228,6 @@ foreach c {0 23} {
     }
 }
 
-# Grounded metal4 between columns, joined to the ring at both ends. A unit's
-# bottom contact faces the top plate of the unit to its right, which is a
-# summing node inside the array and ground beside a dummy or a spare, so
-# without this shield the units at the row ends couple less.
-set shield_left 2660
-set shield_right 3260
-for {set c 0} {$c < 23} {incr c} {
-    set x [column_x $c]
-    rect metal4 [expr {$x + $shield_left}] [expr {$ring_bottom - 700}] \
-        [expr {$x + $shield_right}] [expr {$ring_top + 700}]
-}
-
 # Spares join the nearest dummy column
 for {set r 0} {$r < 8} {incr r} {
     set row [lindex $map $r]
@@ -235,7 +238,7 @@ for {set r 0} {$r < 8} {incr r} {
             rect metal4 [expr {[column_x 0] + 2110}] [expr {$yy - 600}] \
                 [expr {[column_x 1] + 1630}] [expr {$yy + 600}]
         } else {
-            rect metal4 [column_x 22] [expr {$yy - 600}] \
+            rect metal4 [expr {[column_x 22] - 2110}] [expr {$yy - 600}] \
                 [expr {[column_x 23] + 1630}] [expr {$yy + 600}]
         }
     }
@@ -258,7 +261,6 @@ set trunk_x(VSSA_P) [expr {$left_edge - 1500 - 14 * 1000}]
 set trunk_x(VSSA_N) [expr {$right_edge + 1500 + 14 * 1000}]
 set trunk_x(SUMP) [expr {$left_edge - 1500 - 13 * 1000 - 5000}]
 set trunk_x(SUMN) [expr {$right_edge + 1500 + 13 * 1000 + 5000}]
-set trunk_x(VSSA) [expr {$trunk_x(SUMP) - 2400}]
 
 # Stubs from each unit's bottom contact to its channel track
 for {set r 0} {$r < 8} {incr r} {
@@ -266,7 +268,7 @@ for {set r 0} {$r < 8} {incr r} {
     for {set c 0} {$c < 22} {incr c} {
         set group $group_of($r,$c)
         if {$group eq ""} continue
-        set x [expr {[column_x [expr {$c + 1}]] + $stub_x}]
+        set x [unit_x $c $stub_x]
         set ty [track_y $r $group]
         if {$r % 2 == 0} {
             rect metal4 [expr {$x - 240}] [expr {$yy + 1300}] [expr {$x + 240}] [expr {$ty + 170}]
@@ -281,8 +283,8 @@ for {set r 0} {$r < 8} {incr r} {
 # Channel tracks, out to the trunks. Every track spans the whole array, so
 # each unit's tracks have the same length whatever its sub-units' columns.
 set half_track [expr {$track_width / 2}]
-set near_stub [expr {[column_x 1] + $stub_x - 240}]
-set far_stub [expr {[column_x 22] + $stub_x + 240}]
+set near_stub [expr {[unit_x 0 $stub_x] - 240}]
+set far_stub [expr {[unit_x 21 $stub_x] + 240}]
 foreach key [array names reach] {
     lassign [split $key ,] r group
     set ty [track_y $r $group]
@@ -314,7 +316,7 @@ for {set r 0} {$r < 8} {incr r} {
     set row [lindex $map $r]
     for {set c 0} {$c < 22} {incr c} {
         if {[lindex $row $c] eq "X"} continue
-        via via4 1180 [expr {[column_x [expr {$c + 1}]] + $top_x}] $yy
+        via via4 1180 [unit_x $c $top_x] $yy
     }
     if {[lindex $sides $r] eq "P"} {
         rect metal5 [expr {$trunk_x(SUMP) - 1000}] [expr {$yy - 800}] \
@@ -328,13 +330,6 @@ for {set r 0} {$r < 8} {incr r} {
         lappend trunk_top(SUMN) $yy
     }
 }
-
-# Dummy ring to the VSSA trunk through metal5
-via via4 1180 [expr {[column_x 0] + $top_x}] $ring_bottom
-rect metal5 [expr {$trunk_x(VSSA) - 1000}] [expr {$ring_bottom - 800}] \
-    [expr {[column_x 0] + 300}] [expr {$ring_bottom + 800}]
-via via4 1180 $trunk_x(VSSA) $ring_bottom
-lappend trunk_top(VSSA) $ring_bottom
 
 # Switch rows. Each slot is a transmission gate (nfet below, pfet above)
 # or a lone nfet, with its two channel terminals on lines A and B.
@@ -513,12 +508,12 @@ foreach net {OX0 OX1 OX2 OX3 OX4 OX5 OXB0 OXB1 OXB2 OXB3 OXB4 OXB5} {
 }
 
 # Trunks down from the array to their middle buses
-foreach group [concat $p_groups $n_groups VSSA_P VSSA_N SUMP SUMN VSSA] {
+foreach group [concat $p_groups $n_groups VSSA_P VSSA_N SUMP SUMN] {
     set net [group_net $group]
     set x $trunk_x($group)
     set yb $mid_y($net)
     set yt [lindex [lsort -integer $trunk_top($group)] end]
-    if {$group in {SUMP SUMN VSSA}} {
+    if {$group in {SUMP SUMN}} {
         set half 700
         set yt [expr {$yt + 700}]
     } else {
@@ -531,6 +526,15 @@ foreach group [concat $p_groups $n_groups VSSA_P VSSA_N SUMP SUMN VSSA] {
     via via2 280 $x $yb
     lappend bus_x($net,m) $x
 }
+
+# Dummy ring down to the VSSA bus
+set x [expr {[column_x 0] + 2560}]
+rect metal4 [expr {$x - 150}] $mid_y(VSSA) [expr {$x + 150}] $ring_bottom
+rect metal4 [expr {$x - 250}] [expr {$mid_y(VSSA) - 250}] [expr {$x + 250}] [expr {$mid_y(VSSA) + 250}]
+rect metal3 [expr {$x - 250}] [expr {$mid_y(VSSA) - 250}] [expr {$x + 250}] [expr {$mid_y(VSSA) + 250}]
+via via3 320 $x $mid_y(VSSA)
+via via2 280 $x $mid_y(VSSA)
+lappend bus_x(VSSA,m) $x
 
 # Buses span their contacts
 foreach key [array names bus_x] {
