@@ -130,10 +130,12 @@ for {set r 0} {$r < 8} {incr r} {
 }
 proc group_net {group} { return [lindex [split $group _] 0] }
 
-# Track order of each row, nearest the row first. Each unit holds one pair
-# of positions (m, 7 - m) in every channel and a different m in each, so
-# over the four channels every unit holds each position once. Offset bits
-# take the positions farthest from the row.
+# Track order of each row, nearest the row first. A grounded track runs
+# nearest the plates, because the first track couples to the summing node
+# several times more than the rest. Each unit then holds one pair of
+# positions (m, 7 - m) in every channel and a different m in each, so over
+# the four channels every unit holds each position once. Offset bits take
+# the positions farthest from the row.
 set unit_order {F 1 2 3}
 set row_groups {}
 for {set r 0} {$r < 8} {incr r} {
@@ -156,7 +158,7 @@ for {set r 0} {$r < 8} {incr r} {
         set group $group_of($r,$c)
         if {[string match BO* $group] && [lsearch $offsets $group] < 0} { lappend offsets $group }
     }
-    lappend row_groups [concat $slots [lsort $offsets]]
+    lappend row_groups [concat VSSA_$side $slots [lsort $offsets]]
 }
 
 # Row heights: rows 2k and 2k+1 share the channel between them
@@ -278,6 +280,11 @@ for {set r 0} {$r < 8} {incr r} {
         via via3 320 $x $ty
         lappend reach($r,$group) $x
     }
+}
+
+# Grounded tracks, joined on the grounded trunk that closes each group
+for {set r 0} {$r < 8} {incr r} {
+    set reach($r,VSSA_[lindex $sides $r]) {}
 }
 
 # Channel tracks, out to the trunks. Every track spans the whole array, so
