@@ -6,7 +6,7 @@ RTL := rtl/controller.sv rtl/controller_cosim.sv
 LAYOUT := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps test logic layout signoff clean
+.PHONY: all deps test logic layout signoff crossings clean
 
 all: build/rtl/controller.vvp $(LAYOUT)
 
@@ -37,6 +37,10 @@ test: deps all
 
 signoff: deps all
 	signoff run signoff/kunpipe.toml
+
+# Run each block's shortest bench at the two crossings, outside CI
+crossings:
+	$(PYTHON) crossings/run.py $(CROSSING_BENCHES)
 
 clean:
 	rm -rf build
