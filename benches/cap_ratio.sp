@@ -94,30 +94,30 @@ echo "running cap_ratio: switch level $high V"
 * A DAC code is read on four switch states: +1 (both halves high), -1, half a alone, half b alone.
 * Differences between states cancel whatever the other units and the switches add.
 setplot const
-let front_feedback = vector(2)
-let front_code_p = vector(12)
-let front_code_n = vector(12)
-let front_offset_base = vector(2)
-let front_offset_p = vector(6)
-let front_offset_n = vector(6)
-let rsd_feedback = vector(4)
-let rsd_code_p = vector(8)
-let rsd_code_n = vector(8)
+let front_feedback = 0 * vector(2)
+let front_code_p = 0 * vector(12)
+let front_code_n = 0 * vector(12)
+let front_offset_base = 0 * vector(2)
+let front_offset_p = 0 * vector(6)
+let front_offset_n = 0 * vector(6)
+let rsd_feedback = 0 * vector(4)
+let rsd_code_p = 0 * vector(8)
+let rsd_code_n = 0 * vector(8)
 compose code_high values 1 0 0 1
 compose code_low values 1 0 1 0
 set frequency = 100k
 
 * Front feedback units, from the outputs
-alter @voutp[acmag] = 1
-alter @voutn[acmag] = 1
+alter voutp acmag = 1
+alter voutn acmag = 1
 ac lin 1 $frequency $frequency
 let const.front_feedback[0] = imag(i(vfront_sump)) / (2 * pi * real(frequency))
 let const.front_feedback[1] = imag(i(vfront_sumn)) / (2 * pi * real(frequency))
-alter @voutp[acmag] = 0
-alter @voutn[acmag] = 0
+alter voutp acmag = 0
+alter voutn acmag = 0
 
 * Front DAC units, from VR2
-alter @vvr2[acmag] = 1
+alter vvr2 acmag = 1
 foreach unit 1 2 3
   foreach code 0 1 2 3
     let level_high = const.code_high[$code] * $high
@@ -138,7 +138,7 @@ foreach unit 1 2 3
   alter vfront_u{$unit}l dc = $high
   alter vfront_u{$unit}lb dc = 0
 end
-alter @vvr2[acmag] = 0
+alter vvr2 acmag = 0
 
 * Front offset DAC, from the taps
 * With AMPF high a clear bit puts the positive sub-unit on its tap and the negative one on VREFN.
@@ -178,15 +178,15 @@ foreach set 0 1
     set dac = rsd_b
   end
 
-  alter @voutp[acmag] = 1
-  alter @voutn[acmag] = 1
+  alter voutp acmag = 1
+  alter voutn acmag = 1
   ac lin 1 $frequency $frequency
   let const.rsd_feedback[2 * $set] = imag(i(vrsd_sump)) / (2 * pi * real(frequency))
   let const.rsd_feedback[2 * $set + 1] = imag(i(vrsd_sumn)) / (2 * pi * real(frequency))
-  alter @voutp[acmag] = 0
-  alter @voutn[acmag] = 0
+  alter voutp acmag = 0
+  alter voutn acmag = 0
 
-  alter @vvr2[acmag] = 1
+  alter vvr2 acmag = 1
   foreach code 0 1 2 3
     let level_high = const.code_high[$code] * $high
     let level_low = const.code_low[$code] * $high
@@ -201,14 +201,14 @@ foreach set 0 1
     let const.rsd_code_p[index] = imag(i(vrsd_sump)) / (2 * pi * real(frequency))
     let const.rsd_code_n[index] = imag(i(vrsd_sumn)) / (2 * pi * real(frequency))
   end
-  alter @vvr2[acmag] = 0
+  alter vvr2 acmag = 0
 end
 
 * Ratio errors in percent
 setplot const
-let units = vector(10)
-let halves = vector(20)
-let offsets = vector(12)
+let units = 0 * vector(10)
+let halves = 0 * vector(20)
+let offsets = 0 * vector(12)
 let checked = 0
 
 * Front units over their feedback unit, halves over half of it
