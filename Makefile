@@ -6,7 +6,7 @@ RTL := rtl/controller.sv rtl/controller_cosim.sv
 LAYOUT := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps test logic layout array-ratios signoff clean
+.PHONY: all deps test logic layout array-ratios signoff crossings convergence opposite clean
 
 all: build/rtl/controller.vvp $(LAYOUT)
 
@@ -42,6 +42,17 @@ test: deps all
 
 signoff: deps all
 	signoff run signoff/kunpipe.toml
+
+# Run each block's shortest bench at the two crossings, outside CI
+crossings:
+	$(PYTHON) crossings/run.py $(CROSSING_BENCHES)
+
+# Solver convergence and the trim with opposite injected errors, recorded outside CI
+convergence: all
+	signoff sim records/kunpipe.toml convergence --corner tt,slow --out build/signoff/convergence
+
+opposite: all
+	signoff sim records/kunpipe.toml opposite --corner tt,slow,fast --out build/signoff/opposite
 
 clean:
 	rm -rf build
