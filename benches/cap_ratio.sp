@@ -33,8 +33,11 @@ vs64 s64 0 dc {vrefn + 64*(vrefp - vrefn)/80} ac 0
 
 * Front controls: amplify phase, every unit at +1, offset code 0
 vtrk trk 0 0
+vtrkb trkb 0 {vdd}
 vtop top 0 0
+vtopb topb 0 {vdd}
 vampf ampf 0 {vdd}
+vampfb ampfb 0 0
 vfront_u1h u1h 0 {vdd}
 vfront_u1hb u1hb 0 0
 vfront_u1l u1l 0 {vdd}
@@ -47,12 +50,19 @@ vfront_u3h u3h 0 {vdd}
 vfront_u3hb u3hb 0 0
 vfront_u3l u3l 0 {vdd}
 vfront_u3lb u3lb 0 0
-voff0 off0 0 0
-voff1 off1 0 0
-voff2 off2 0 0
-voff3 off3 0 0
-voff4 off4 0 0
-voff5 off5 0 0
+* Offset DAC bits, each as its switch pair sees it while amplifying (OX low for a set bit)
+vox0 ox0 0 {vdd}
+voxb0 oxb0 0 0
+vox1 ox1 0 {vdd}
+voxb1 oxb1 0 0
+vox2 ox2 0 {vdd}
+voxb2 oxb2 0 0
+vox3 ox3 0 {vdd}
+voxb3 oxb3 0 0
+vox4 ox4 0 {vdd}
+voxb4 oxb4 0 0
+vox5 ox5 0 {vdd}
+voxb5 oxb5 0 0
 
 * RSD controls: set A amplifies at +1, set B top plates held
 vaf af 0 0
@@ -76,8 +86,8 @@ vhold hold 0 0
 
 * Arrays
 xfront ainp ainn outp outn front_sump front_sumn vr2 vrefn vtf s2 s4 s8 s16 s32 s64
-+ trk top ampf u1h u1hb u1l u1lb u2h u2hb u2l u2lb u3h u3hb u3l u3lb
-+ off0 off1 off2 off3 off4 off5 vdda 0 front_array
++ trk trkb top topb ampf ampfb u1h u1hb u1l u1lb u2h u2hb u2l u2lb u3h u3hb u3l u3lb
++ ox0 ox1 ox2 ox3 ox4 ox5 oxb0 oxb1 oxb2 oxb3 oxb4 oxb5 vdda 0 front_array
 xrsd front_out front_out outp outn rsd_sump rsd_sumn vr2 vrefn vtr
 + af ar acf at aa ah ahb al alb br bcf bt ba bh bhb bl blb hold vdda 0 rsd_array
 
@@ -141,22 +151,25 @@ end
 alter vvr2 acmag = 0
 
 * Front offset DAC, from the taps
-* With AMPF high a clear bit puts the positive sub-unit on its tap and the negative one on VREFN.
+* A clear bit (OX high) puts the positive sub-unit on its tap and the negative one on VREFN.
 foreach tap vs2 vs4 vs8 vs16 vs32 vs64
   alter $tap acmag = 1
 end
 foreach bit 0 1 2 3 4 5
-  alter voff$bit dc = $high
+  alter vox$bit dc = 0
+  alter voxb$bit dc = $high
 end
 ac lin 1 $frequency $frequency
 let const.front_offset_base[0] = imag(i(vfront_sump)) / (2 * pi * real(frequency))
 let const.front_offset_base[1] = imag(i(vfront_sumn)) / (2 * pi * real(frequency))
 foreach bit 0 1 2 3 4 5
-  alter voff$bit dc = 0
+  alter vox$bit dc = $high
+  alter voxb$bit dc = 0
   ac lin 1 $frequency $frequency
   let const.front_offset_p[$bit] = imag(i(vfront_sump)) / (2 * pi * real(frequency)) - const.front_offset_base[0]
   let const.front_offset_n[$bit] = const.front_offset_base[1] - imag(i(vfront_sumn)) / (2 * pi * real(frequency))
-  alter voff$bit dc = $high
+  alter vox$bit dc = 0
+  alter voxb$bit dc = $high
 end
 foreach tap vs2 vs4 vs8 vs16 vs32 vs64
   alter $tap acmag = 0

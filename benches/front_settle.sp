@@ -1,5 +1,6 @@
 * Front residue settling
 .include $ROOT/netlist/front_mdac.spice
+.include $ROOT/netlist/rsd_stage.spice
 
 * Supplies and references from 1 ohm with 100 nF at the pins
 VDDA vdda 0 {vdd}
@@ -37,11 +38,10 @@ XFRONT ainp ainn foutp foutn vr2 vrefn vtf vcm s2 s4 s8 s16 s32 s64 ibf
 + p1 p1e p2 c0n c1p hi hi hi hi hi lo lo lo lo lo lo hi
 + lo lo lo lo lo hi vdda 0 vddd 0 front_mdac
 
-* Set A of the RSD stage samples the residue as its load
-XSETA foutp foutn routp routn rsump rsumn vr2 vrefn vtr
-+ p2 lo lo p2 lo lo lo lo lo lo lo lo lo lo lo lo lo hi vdda 0 rsd_array
-CWOP routp 0 40f
-CWON routn 0 40f
+* The RSD stage in c0 P2 as its load: set A samples the residue and the comparators read it
+XRSD foutp foutn routp routn vr2 vrefn vtr vcm t6 t8 t10 ibr
++ p1 p1e p2 p2e lo c0n lo lo lo lo lo lo rhi rlo rfq vdda 0 vddd 0 rsd_stage
+VP2E p2e 0 pwl(0 0 1.005u 0 1.0052u {vdd} 3.005u {vdd} 3.0052u 0)
 
 .control
 set num_threads=1

@@ -30,9 +30,10 @@ XROX OUTX CLKB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 
 XROY OUTY CLKB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * output latch
-* Inverters keep the latch's state-dependent input capacitance off the regenerating nodes.
-XINVX OUTX VSSA VSSA VDDA VDDA RESETB sky130_fd_sc_hd__inv_1
-XINVY OUTY VSSA VSSA VDDA VDDA SETB sky130_fd_sc_hd__inv_1
+* Its inputs are gated by CLK, which falls before the reset devices turn on. Ungated, the losing
+* side of the latch rose while the winner was reset and flipped the held decision.
+XGX OUTX CLK VSSA VSSA VDDA VDDA RESETB sky130_fd_sc_hd__nand2_1
+XGY OUTY CLK VSSA VSSA VDDA VDDA SETB sky130_fd_sc_hd__nand2_1
 XSRQ SETB QB VSSA VSSA VDDA VDDA Q sky130_fd_sc_hd__nand2_1
 XSRQB RESETB Q VSSA VSSA VDDA VDDA QB sky130_fd_sc_hd__nand2_1
 

@@ -29,4 +29,10 @@ XPGAINP AINP SELGAIN_B T14 VDDA sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 ad=8.12 
 XNGAINN AINN SELGAIN_N T2 VSSA sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XPGAINN AINN SELGAIN_B T2 VDDA sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 ad=8.12 as=8.12 pd=56.58 ps=56.58
 
+* output hold capacitors
+* Six flash comparators kick each output where each tap feels two. About 1.25 pF here against
+* the taps' 0.52 pF makes both kicks alike, so a comparator's threshold holds at its strobe.
+XCHP AINP VSSA sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCHN AINN VSSA sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+
 .ends input_mux

@@ -129,3 +129,74 @@ Second review
      - CAL_SEL[1:0] selects the tap pair or the input in test mode, TRIM_OFFSET_Q and TRIM_REF_Q
        read the registers back, and TRIM_LOAD writes them with CAL low or high.
      - ``logic`` bench (trim registers), ``trim`` bench.
+
+Review of the first converter
+-----------------------------
+
+A reading of the landed netlists, benches and logs of the first converter, with single runs of
+the trim bench's decks where a figure was needed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - The RSD and final comparators strobed 0.67 ns after the late phase ended, when the amplifier
+       had no feedback around it, and called residues 0.1 V beyond their threshold.
+     - misses code_error at corners
+     - Every comparator strobes inside the window between the fall of the early phase and the
+       fall of the late phase, from ``netlist/strobes.spice``.
+     - ``rsd_threshold`` at every corner.
+   * - R14
+     - The flash strobed 0.2 ns before P1 fell at typical, with nothing checking the margin at slow
+       or fast.
+     - misses code_error at corners
+     - The early-to-late window is 9 ns at typical (7.2 ns fast, 11.8 ns slow). The flash strobes
+       about 4 ns and the RSD comparators about 4.5 ns into it.
+     - ``strobe_margin`` (``supply`` bench) at every corner; ``make crossings``.
+   * - R15
+     - The trim bench's ngspice runs went without the kit's init and spent 86 s expanding the netlist.
+     - blocks CI at corners
+     - ``kunpipe/spice.py`` writes the kit's init into every run folder.
+     - Simulation time table in the README.
+   * - R16
+     - ngspice ran Sparse 1.3, and the corners share the 8 cores.
+     - blocks CI at corners
+     - ``.options klu`` in every whole-converter transient deck (never in ``.noise``); two search
+       decisions a round, so three corners fit the cores.
+     - CI wall time printed by ``.ci/run``.
+   * - R17
+     - The time step alone could move a trim reading by most of an LSB, and no run showed the
+       settings converged.
+     - figures of unknown accuracy
+     - Trap with ``xtrtol=5`` is used only after the convergence run compares it with gear at
+       reltol=1e-4 on the mid tap, T14/T2 and one input, at typical and slow.
+     - ``make convergence``, recorded in the README.
+   * - R18
+     - A decision strobed inside the window reached the DAC of the set still amplifying.
+     - blocks code_error
+     - Each RSD set takes its decisions through two kit latches of its own, closed while that set
+       amplifies.
+     - ``rsd_threshold``, ``code_error`` at every corner.
+   * - R19
+     - A strobe's kick, carried through the amplifying set's feedback unit onto the summing
+       nodes, stayed there into the next residue.
+     - misses dnl_yield
+     - The summing nodes are reset in every non-overlap as well as while idle.
+     - Traced RSD stage gain (``doc/failures/strobe-kickback.md``).
+   * - R20
+     - The front top plates open on the later of P1E and C0N, and a routed controller may delay C0N.
+     - degrades margin
+     - Strobe margins are measured at the switch gates (TOP, TRK, AT, BT, AA, BA, AF, AR, BR).
+     - ``strobe_margin``; the flow's output-delay constraint (not built yet).
+   * - R21
+     - With the offset injected the other way, the +0.5 V flash comparator called T14/T2 low in
+       every gain-search conversion.
+     - misses trim_gain and code_error
+     - See ``doc/failures/flash-kickback.md``.
+     - ``flash_threshold`` at every corner; the opposite-sign trim (``make opposite``).

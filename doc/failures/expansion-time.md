@@ -1,13 +1,13 @@
 # The whole converter spent a minute reading its netlist
 
-Every whole-converter run spent 63 s before its operating point: `rusage` gave 62 s of subcircuit and parameter expansion against 23 s of analysis. The trim bench runs 25 of these decks a corner.
+Every whole-converter run of the trim bench spent 44 to 86 s before its operating point: `rusage` gave most of it to subcircuit and parameter expansion. The trim bench runs about 25 of these decks a corner.
 
 ## Cause
 
-Each kit transistor and poly resistor is a subcircuit that carries its own model cards, and ngspice's expansion time grows with the square of the number of such instances. A chain of plain inverters shows it: 500, 1000 and 2000 devices took 10 s, 33 s and 110 s. The first converter had about 1450 transistors, 290 resistors and 60 capacitors. The clock generator's four delay chains of 32 delay cells held 256 of the transistors, and the ladder drew every segment as four series units.
+The trim bench writes its own decks and runs ngspice in its own folders, where the `.spiceinit` that signoff writes for its decks is not found. Those runs therefore went without the kit's init, `set ngbehavior=hsa` and `set ng_nomodcheck`, and ngspice checked and expanded every kit model card of every instance. An earlier version of this note blamed expansion that grows with the square of the number of kit instances. That was measured without the init too, and it does not hold with it.
 
 ## Fix
 
-- The clock generator takes its delays from a poly resistor and a MIM capacitor between two inverters. The non-overlap gap is 6.0 ns at typical and 4.7 ns at the fast corner (`signoff sim` of `clock_overlap`, schematic).
-- The ladder's main segments are one 144 um device each, the four 35 um units of the layout in series. Runs of fine-string units between two used taps are one device, lengthened for the contact heads that they save, so each tap keeps its nominal voltage.
-- The controller's own output cells drive CODE, FINE, DONE and CAL_DONE, so the top level has no buffers on them.
+- `kunpipe/spice.py` writes the kit's init into every run folder before it starts ngspice. A whole-converter deck now expands in about 5 to 10 s.
+- The clock generator and the comparator strobes take their delays from one leaf, `rcdelay` (an inverter, a poly resistor, a MIM capacitor and an inverter), in place of chains of delay cells.
+- The ladder's main segments are one 144 um device each, the four 35 um units of the layout in series.
