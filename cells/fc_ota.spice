@@ -75,7 +75,8 @@ XCSP OUTP ctrl sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 m=8 mult=8 $ 104 fF
 XCSN OUTN ctrl sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 m=8 mult=8
 
 * Hold switches and preset
-XINV AMP VSSA VSSA VDDA VDDA ampb sky130_fd_sc_hd__inv_1
+XMINVN ampb AMP VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMINVP ampb AMP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSHN OUTP ampb OUTN VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSHP OUTP AMP OUTN VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRPN OUTP ampb VCMREF VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
