@@ -35,7 +35,8 @@ proc place_exactly {x y} {
 }
 
 # Device geometry
-# Each generated cell is saved and read back for its contact and guard ring positions.
+# Each generated cell is saved and read back for its contact and guard ring positions, and
+# Magic's own box gives its outline.
 proc device_cell {type w l} {
     global geometry
     set key "$type/$w/$l"
@@ -48,14 +49,11 @@ proc device_cell {type w l} {
     load fc_ota
     set contacts {}
     set ring {1e9 1e9 -1e9 -1e9}
-    set outer {1e9 1e9 -1e9 -1e9}
     set layer ""
     set file [open $name.mag]
     foreach line [split [read $file] "\n"] {
         if {[regexp {^<< (\S+) >>} $line all layer]} { continue }
         if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line all x0 y0 x1 y1]} { continue }
-        set outer [list [expr {min([lindex $outer 0], $x0)}] [expr {min([lindex $outer 1], $y0)}] \
-                       [expr {max([lindex $outer 2], $x1)}] [expr {max([lindex $outer 3], $y1)}]]
         if {$layer eq "viali"} { lappend contacts [list $x0 $y0 $x1 $y1] }
         if {$layer eq "psubdiffcont" || $layer eq "nsubdiffcont"} {
             set ring [list [expr {min([lindex $ring 0], $x0)}] [expr {min([lindex $ring 1], $y0)}] \
