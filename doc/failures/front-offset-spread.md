@@ -25,4 +25,4 @@ The large sink gates first held vbref back after a supply ramp, and the cm_start
 
 The same bench gave 5.42 mV at 3 sigma (mean 0.28 mV, sigma 1.72 mV). The offset split, repeated on a version with w=4 l=2 loads and w=4 l=4 sinks and scaled to the final sizes, predicts a sigma of about 2.0 mV, so the 30 seeds sit somewhat below the expected spread, as they did before the fix (3.50 against 4.45 mV).
 
-With the OTA's own inverter in place of the kit's inv_1 the bench gave the same 5.42 mV. With the extracted fc_ota layout (a copy of signoff/kunpipe.toml under build/ with the layout key for fc_ota) it gave 6.57 mV at 3 sigma about the mean (mean 0.96 mV, sigma 1.87 mV). The larger mean comes with the drawn wiring, which is not symmetric between the two sides.
+With the OTA's own inverter in place of the kit's inv_1 the bench gave the same 5.42 mV. With the extracted fc_ota layout (a copy of signoff/kunpipe.toml under build/ with the layout key for fc_ota) it gave 6.57 mV at 3 sigma about the mean (mean 0.96 mV, sigma 1.87 mV). The larger mean appeared with the drawn wiring, whose two sides are not symmetric. It has not been traced further.
