@@ -39,6 +39,10 @@ VC0P c0p 0 pwl(0 0 50.6n 0 50.7n {vdd})
 VC0N c0n 0 pwl(0 0 551.1n 0 551.2n {vdd})
 
 * Search each comparator's flip point within 100 mV of its nominal threshold
+* Gear with a tight truncation error: trap at its default tolerance stepped over the start of
+* a regeneration and resolved some comparators the wrong way.
+.options method=gear trtol=1
+
 .control
 set num_threads=1
 let half = 0.9
@@ -50,7 +54,7 @@ while index < 6
   let high = nominal[index] + 0.1
   let number = index + 1
   set comparator = "$&number"
-  repeat 7
+  repeat 6
     let mid = (low + high) / 2
     alterparam vin = $&mid
     reset

@@ -69,9 +69,6 @@ let vctl = v(xota.ctrl)
 let vsum = (v(inp) + v(inn))/2
 let vout = (v(outp) + v(outn))/2
 echo "summing node $&vsum V, output common mode $&vout V"
-let tailsrc = @m.xota.xmpt.msky130_fd_pr__pfet_01v8[vds] - @m.xota.xmpt.msky130_fd_pr__pfet_01v8[vdsat]
-let tailcas = @m.xota.xmptc.msky130_fd_pr__pfet_01v8[vds] - @m.xota.xmptc.msky130_fd_pr__pfet_01v8[vdsat]
-let tail_headroom_mv = 1000*min(tailsrc, tailcas)
 set opplot = $curplot
 
 * Gain across the swing
@@ -143,6 +140,5 @@ echo "cm_pm_deg = $&cm_pm_deg"
 * Figures
 setplot $opplot
 echo "dc_gain_db = $&dc_gain_db"
-echo "tail_headroom_mv = $&tail_headroom_mv"
 .endc
 .end

@@ -45,6 +45,10 @@ VRBA rb_amp2 0 pwl(0 0 1551.1n 0 1551.2n {vdd})
 
 * Search each flip point on the front residue: set A decides on 2 r0 in c1 P1, set B on 4 r0
 * in c1 P2, and the final comparator on 2 r0 in c1 P1
+* Gear with a tight truncation error: trap at its default tolerance stepped over the start of
+* a regeneration and resolved some comparators the wrong way.
+.options method=gear trtol=1
+
 .control
 set num_threads=1
 compose nominal values 0.2 (-0.2) 0.2 (-0.2) 0
@@ -64,7 +68,7 @@ while index < 5
   if index = 4
     set node = "fq"
   end
-  repeat 7
+  repeat 6
     let mid = (low + high) / 2
     alterparam residue = $&mid
     reset

@@ -63,7 +63,8 @@ First review
      - blocks
      - pfet_01v8_lvt input pairs with the well on the source; Ref2 inputs at about 0.44 V; top
        plates sampled at T6 and T3.
-     - ``tail_headroom_mv`` of ``front_ota_ac``, ``rsd_ota_ac`` and ``ref2_ac`` at slow.
+     - ``tail_headroom_mv`` of ``ref2_ac`` at slow; the amplifier benches at the slow and cold
+       crossing (``doc/crossings.rst``), now on the extracted ``fc_ota``.
    * - R9
      - A switched-capacitor CMFB node with no DC path took 22 cycles to settle after power-up.
      - can block the trim rows

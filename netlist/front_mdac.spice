@@ -53,9 +53,7 @@ XARRAY AINP AINN OUTP OUTN SUMP SUMN VR2 VREFN VTF S2 S4 S8 S16 S32 S64
 * A rise at SUMP must pull OUTP down, so SUMP goes to INN
 XOTA SUMN SUMP OUTP OUTN VCM IBF AMPF VDDA VSSA fc_ota
 
-* Estimated wiring
-CWSP SUMP VSSA 10f
-CWSN SUMN VSSA 10f
+* Estimated wiring to the amplifier, the array's own comes from its extraction
 CWOP OUTP VSSA 30f
 CWON OUTN VSSA 30f
 .ends front_mdac
