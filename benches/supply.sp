@@ -48,13 +48,13 @@ XDUT vdda 0 vddd 0 vinp vinn vrefp vrefn clk reset_n start cal cal_sel1 cal_sel0
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 fine2 fine1 fine0 done cal_done
 + tq5 tq4 tq3 tq2 tq1 tq0 rq5 rq4 rq3 rq2 rq1 rq0 kunpipe
 
-.options klu method=trap reltol=1e-3
+.options klu method=gear reltol=1e-3
 .save i(VDDA) i(VDDD) v(xdut.fclk) v(xdut.rclk) v(xdut.xfront.top) v(xdut.xfront.trk)
 + v(xdut.xrsd.at) v(xdut.xrsd.bt) v(xdut.xrsd.aa) v(xdut.xrsd.ba) v(xdut.xrsd.af) v(xdut.xrsd.ar) v(xdut.xrsd.br)
 
 .control
 set num_threads=1
-set xtrtol=5
+set xtrtol=3
 * The analysis runs here and not from a .tran line, which batch mode would run a second time.
 tran 10n 20.1u
 meas tran ia avg i(VDDA) from=10.05u to=20.05u

@@ -27,15 +27,15 @@ def shifts(readings, solver, reference="reference"):
 def main():
     bench = trim.Bench(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                        float(os.environ["SIGNOFF_VDD"]))
+    # The reference against the bench's own setting; other settings were compared once and recorded
+    solvers = ["reference", trim.SOLVER]
     jobs = [(volts, OFFSET_CODE, REF_CODE, True, select, f"{case}_{solver}", solver)
-            for case, volts, select in CASES for solver in trim.SOLVERS]
+            for case, volts, select in CASES for solver in solvers]
     print(f"convergence: {len(jobs)} conversions at {os.environ.get('SIGNOFF_CORNER', 'no corner')}", flush=True)
     results = bench.convert_many(jobs)
     readings = {(job[5].rsplit("_", 1)[0], job[6]): result["x"] for job, result in zip(jobs, results)}
-    for solver in trim.SOLVERS:
-        if solver != "reference":
-            print(f"{solver}_shift_lsb = {shifts(readings, solver):.4f}")
     fast = shifts(readings, trim.SOLVER)
+    print(f"{trim.SOLVER}_shift_lsb = {fast:.4f}")
     print(f"{trim.SOLVER} solver {'within' if fast <= BOUND else 'beyond'} 1/8 LSB of the reference", flush=True)
     return 0
 

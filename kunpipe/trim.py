@@ -24,17 +24,22 @@ FIRST_EDGE = 50e-9
 PUBLISHED = {False: 6, True: 7}
 
 # Solver settings: options and xtrtol, which overrides the trtol of 1 that any XSPICE
-# device forces. The bench runs "fast", which the convergence run compares with "reference".
+# device forces. Trap with xtrtol=5 stepped over the start of comparator regenerations and
+# moved readings by up to 34 LSB in the convergence run, so the bench runs gear with xtrtol=3.
 SOLVERS = {
     "reference": ("klu method=gear reltol=1e-4", None),
     "gear": ("klu method=gear reltol=1e-3", None),
-    "fast": ("klu method=trap reltol=1e-3", 5),
+    "gear3": ("klu method=gear reltol=1e-3", 3),
+    "trap5": ("klu method=trap reltol=1e-3", 5),
 }
-SOLVER = "fast"
+SOLVER = "gear3"
 STEP = "10n"
 
 # Decisions of each search taken in one round of parallel conversions
 LOOKAHEAD = 2
+
+# Conversions that one bench runs at once: each takes about 0.9 GB, and the three corners run together
+WORKERS = 4
 
 PINS = ["code9", "code8", "code7", "code6", "code5", "code4", "code3", "code2", "code1", "code0", "fine2", "fine1", "fine0"]
 FLASH = ["q1", "q2", "q3", "q4", "q5", "q6"]
@@ -174,7 +179,7 @@ class Bench:
 
     def convert_many(self, jobs):
         """Conversions side by side, one ngspice run each; a job is the arguments of convert."""
-        with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        with ThreadPoolExecutor(max_workers=min(len(jobs), WORKERS)) as pool:
             return list(pool.map(lambda job: self.convert(*job), jobs))
 
 

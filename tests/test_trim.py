@@ -56,8 +56,8 @@ def test_deck_runs_once_and_reads_the_published_code():
     deck = trim.conversion_deck("header.spice", "cells.spice", "top.spice", 0.23, 12, 40, True, 2)
     assert ".tran" not in deck
     assert "quit" in deck
-    assert ".options klu method=trap reltol=1e-3" in deck
-    assert "set xtrtol=5" in deck
+    assert ".options klu method=gear reltol=1e-3" in deck
+    assert "set xtrtol=3" in deck
     assert "tran 10n 7.2e-06" in deck
     assert ".meas tran code9 find v(code9) at=7.15e-06" in deck
     assert "Vcal_sel1 cal_sel1 0 pwl(0 0 2e-09 0 3e-09 {vdd})" in deck

@@ -115,6 +115,17 @@ make test
 | CAL_DONE | output | end of the automatic trim search, held low until that search is built |
 | TRIM_OFFSET_Q[5:0], TRIM_REF_Q[5:0] | output | trim codes in use, for the microcontroller to store |
 
+## Timing of the decisions
+
+Every comparator strobes inside a window that opens when an early phase falls and closes when its late phase falls. When the window opens, the sampling capacitors' top plates are already open, so a strobe's kick cannot reach the sample. Until it closes, the front MDAC still tracks its input and the RSD amplifier still holds its residue in closed loop.
+
+| Edge | Typical | Slow | Fast | Source |
+|---|---|---|---|---|
+| Early to late fall (window) | 9.0 ns | 11.8 ns | 7.2 ns | `clock_overlap`, `early_ns`, schematic |
+| Non-overlap | 6.0 ns | 8.3 ns | 4.7 ns | `clock_overlap`, `gap_ns`, schematic |
+
+The flash strobes about 4 ns and the RSD comparators about 4.5 ns into the window, and both strobes end when the window closes. Each RSD set takes its decisions through two latches of its own that close while the set amplifies, so a decision strobed for the other set never reaches the DAC of the set still amplifying. The RSD summing nodes are reset in every non-overlap. The comparators' output latches only follow the regenerating nodes while their clock is high.
+
 ## Trim procedure
 
 The trim runs in test mode (CAL high), one conversion per search step, with no averaging.
@@ -123,36 +134,21 @@ The trim runs in test mode (CAL high), one conversion per search step, with no a
 2. Set CAL_SEL to 2 so that the inputs read T14/T2 (+0.6 V). Search TRIM_REF the same way so that x(T14/T2) - x(T8) reaches 384. A higher code raises VR2 and lowers the span.
 3. Load each new code with a rising edge on TRIM_LOAD, and read the codes in use back on TRIM_OFFSET_Q and TRIM_REF_Q.
 
-The trim bench (`python3 -m kunpipe.trim`, the bench `trim` of `signoff/kunpipe.toml`) runs this procedure on the transistor-level converter with 20 mV injected at the input_mux outputs and Ref2's output raised by 3%. It takes three search decisions per round from parallel conversions of every code that those decisions can need, which finds the same codes as the one-step search, and then converts the 8 inputs, both ends of full scale and the mid tap in parallel.
+The trim bench (`python3 -m kunpipe.trim`, the bench `trim` of `signoff/kunpipe.toml`) runs this procedure on the transistor-level converter with 20 mV injected at the input_mux outputs and Ref2's output raised by 3%. It takes two search decisions a round from parallel conversions of every code that those decisions can need, which finds the same codes as the one-step search, and then converts the 8 inputs, both ends of full scale and the mid tap in parallel. `make opposite` runs the same procedure with -20 mV and -3% injected, outside CI.
 
-## Simulation time
-
-The budget is 12 s of one thread for each simulated microsecond of the whole converter at typical, and 20 minutes for the trim bench at one corner. Both are exceeded.
-
-| Run | Measured | Budget |
-|---|---|---|
-| `signoff sim signoff/kunpipe.toml trim --corner tt`, schematic, at commit e146b99, sharing the 8 cores with a sweep of the short benches | 50 min wall and 315 CPU-minutes for 39 conversions of 6.2 to 7.2 us | 20 min a corner |
-| Trim bench at tt in the `.ci/run` above, schematic, sharing the cores with the other benches | 61 min wall for 39 conversions | 20 min a corner |
-| One normal conversion at tt, schematic (the trim bench's deck with `rusage all` added, 5 runs sharing the cores) | 44 s of netlist expansion, then 276 s of analysis for 6.2 us, so 45 s a simulated us | 12 s a us |
-| Supply bench of an earlier `.ci/run`, schematic (commit 5475c53, 20.1 us, 14 runs sharing the 8 cores) | 1816 s of analysis, so 90 s a simulated us | 12 s a us |
-
-The time goes to three places:
-
-- Every kit transistor and poly resistor is a subcircuit with its own model cards, and ngspice expands them in a time that grows with the square of their number. The converter has about 1150 transistors and 180 resistors, and each run spends 44 s expanding them before its operating point (`doc/failures/expansion-time.md`).
-- One conversion of 6.2 us takes about 4600 accepted and 1700 rejected time points and 25000 Newton iterations, at about 11 ms an iteration. Most of the points lie within a few nanoseconds of the two clock edges of each cycle, where the clock generator, the standard-cell switch drivers and the comparators switch in tens of picoseconds.
-- A test-mode conversion lasts 7.2 us and not the planned 5.5 us, because each decision is read at the second clock edge after it and CODE follows one cycle after the last decision.
-
-The trim bench makes the same decisions as the one-step search, but takes three of them a round from parallel conversions of every code that they may need. It runs two rounds for each search, of 7 and up to 9 conversions, and a final round of 11, about 10 minutes a round on 8 cores.
+@@SIMTIME@@
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | cells/ | the leaf blocks, one SPICE subcircuit a file |
-| netlist/ | the parents: flash, front MDAC, RSD stage and the top level |
+| netlist/ | the parents: flash, front MDAC, RSD stage, comparator strobes and the top level |
 | rtl/ | the controller and its ngspice co-simulation wrapper |
 | benches/ | ngspice decks and the controller's Icarus testbench |
-| kunpipe/ | code correction, trim search, trim bench |
-| signoff/ | the sign-off configuration, the specification's limits and the pending list |
-| doc/ | the design review and a note for each design failure |
-| tests/ | tests of the Python code, with their inputs in tests/cases/ |
+| kunpipe/ | code correction, trim search, trim bench, strobe margins, convergence run, array ratios |
+| layout/ | the Magic scripts of the drawn cells, fc_ota and front_array, and their picture scripts |
+| signoff/ | the sign-off configurations (the converter, and one for each drawn cell), the specification's limits and the pending list |
+| records/, crossings/ | configurations of the runs kept outside CI: convergence, the opposite-sign trim, and the crossings |
+| doc/ | the design review, the crossings, the layout pictures and a note for each design failure |
+| tests/ | tests of the Python code, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
