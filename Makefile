@@ -41,6 +41,8 @@ test: deps all
 	$(PYTHON) -m pytest -q tests
 
 signoff: deps all
+	signoff run signoff/fc_ota.toml
+	signoff run signoff/front_array.toml
 	signoff run signoff/kunpipe.toml
 
 # Run each block's shortest bench at the two crossings, outside CI

@@ -169,14 +169,16 @@ the trim bench's decks where a figure was needed.
      - ngspice ran Sparse 1.3, and the corners share the 8 cores.
      - blocks CI at corners
      - ``.options klu`` in every whole-converter transient deck (never in ``.noise``); two search
-       decisions a round, so three corners fit the cores.
+       decisions a round and at most four conversions at once for each corner, which also keeps
+       the three corners within the machine's memory.
      - CI wall time printed by ``.ci/run``.
    * - R17
      - The time step alone could move a trim reading by most of an LSB, and no run showed the
        settings converged.
      - figures of unknown accuracy
-     - Trap with ``xtrtol=5`` is used only after the convergence run compares it with gear at
-       reltol=1e-4 on the mid tap, T14/T2 and one input, at typical and slow.
+     - The convergence run compares the bench's setting with gear at reltol=1e-4 on the mid tap,
+       T14/T2 and one input. Trap with ``xtrtol=5`` moved one reading by 34 LSB at typical and is
+       not used; the decks run gear with ``xtrtol=3``.
      - ``make convergence``, recorded in the README.
    * - R18
      - A decision strobed inside the window reached the DAC of the set still amplifying.

@@ -85,14 +85,14 @@ All rows of the run:
 
 ## Set-up
 
-`signoff` is a tool that this project needs: it is installed on the machine and judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. On a machine with ngspice, Icarus Verilog and signoff, these two commands run the sign-off and the tests:
+`signoff` is a tool that this project needs: it is installed on the machine and judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. On a machine with ngspice, Icarus Verilog, Magic and signoff, these two commands run the sign-off of all three configurations and the tests:
 
 ```
 make signoff
 make test
 ```
 
-`.ci/run` does both from a clean clone, installs what it uses, and prints `signoff/pending`, the list of everything that is not met or not built yet.
+`.ci/run` does both from a clean clone, installs what it uses, and prints `signoff/pending`, the list of everything that is not met or not built yet. Three make targets run what CI does not: `make convergence` (the solver check), `make opposite` (the trim with -20 mV and -3% injected, at every corner) and `make crossings` (`doc/crossings.rst`).
 
 ## Ports
 
@@ -115,6 +115,21 @@ make test
 | CAL_DONE | output | end of the automatic trim search, held low until that search is built |
 | TRIM_OFFSET_Q[5:0], TRIM_REF_Q[5:0] | output | trim codes in use, for the microcontroller to store |
 
+## Layout
+
+The front MDAC's two cells are drawn by Magic scripts from the kit's device generators, and `make layout` builds their GDS. Each has its own configuration of kind analog with one row on the block alone, and `signoff/kunpipe.toml` simulates both from their C-only extraction, so the converter's benches run with the front MDAC extracted.
+
+| Cell | Script | Configuration | Matching | Picture |
+|---|---|---|---|---|
+| front_array | `layout/front_array.tcl` | `signoff/front_array.toml` | 10 by 24 MIM sites, a common-centroid map turned through 180 degrees with a ring of dummies, every unit routed with the same coupling to its summing node | `doc/front_array.png` |
+| fc_ota | `layout/fc_ota.tcl` | `signoff/fc_ota.toml` | input pair interleaved P N N P N P P N, sinks and loads interleaved, guard rings around each row | `doc/fc_ota.png` |
+
+`make array-ratios` extracts the array and prints each unit's capacitance to its summing node, coupling included, and its ratio to the feedback unit.
+
+![front_array](doc/front_array.png)
+
+![fc_ota](doc/fc_ota.png)
+
 ## Timing of the decisions
 
 Every comparator strobes inside a window that opens when an early phase falls and closes when its late phase falls. When the window opens, the sampling capacitors' top plates are already open, so a strobe's kick cannot reach the sample. Until it closes, the front MDAC still tracks its input and the RSD amplifier still holds its residue in closed loop.
@@ -136,7 +151,26 @@ The trim runs in test mode (CAL high), one conversion per search step, with no a
 
 The trim bench (`python3 -m kunpipe.trim`, the bench `trim` of `signoff/kunpipe.toml`) runs this procedure on the transistor-level converter with 20 mV injected at the input_mux outputs and Ref2's output raised by 3%. It takes two search decisions a round from parallel conversions of every code that those decisions can need, which finds the same codes as the one-step search, and then converts the 8 inputs, both ends of full scale and the mid tap in parallel. `make opposite` runs the same procedure with -20 mV and -3% injected, outside CI.
 
-@@SIMTIME@@
+## Simulation time
+
+Every whole-converter run starts ngspice with the kit's init (`set ngbehavior=hsa`, `set ng_nomodcheck`) written into its own folder, and asks for KLU. With the init, a whole-converter deck expands in about 5 to 10 s instead of 44 to 86 s (`doc/failures/expansion-time.md`).
+
+The step setting was chosen by the convergence run (`make convergence`, the bench `convergence` of `records/kunpipe.toml`), which converts the mid tap, T14/T2 and the input +0.44 V in test mode, each with trim codes 32 and 32, and compares x with a reference of gear at reltol=1e-4. The run at typical, schematic, at commit 4e66aec gave:
+
+| Setting | x, mid tap | x, T14/T2 | x, +0.44 V | Largest shift | CPU for one conversion |
+|---|---|---|---|---|---|
+| reference: gear, reltol=1e-4 | 524.6875 | 896.3125 | 797.9375 | | 1662 to 1716 s |
+| gear, reltol=1e-3 (trtol 1) | 524.6875 | 896.3125 | 797.9375 | 0 | 964 to 982 s |
+| trap, reltol=1e-3, xtrtol=5 | 524.8125 | 893.9375 | 832.0625 | 34.1 LSB | 368 to 415 s |
+
+Those CPU times were taken with about 20 runs sharing the 8 cores. Trap with `xtrtol=5` stepped over the start of a comparator's regeneration and gave the +0.44 V input a flash digit of 3 in place of 2, so it is not used. The benches run gear with `xtrtol=3`. On the mid tap at the fast corner with both drawn cells extracted, at commit 4e66aec, it read 521.5625, as gear with trtol 1 did, in 623 s against 770 s, where trap with `xtrtol=5` read 447.4375 with a flash digit of -1. Its own convergence run at typical and slow is @@CONV@@.
+
+| Run | Measured | Budget |
+|---|---|---|
+@@TIMES@@
+
+The trim bench takes two search decisions a round from parallel conversions and runs at most four conversions at once, because each whole-converter run holds about 0.9 GB and the three corners run together. An earlier run with one conversion per code of a round at three corners was stopped by the kernel's out-of-memory killer.
+
 
 ## Files
 
