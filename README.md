@@ -28,42 +28,45 @@ RESET_N, START, CAL, CAL_SEL, TRIM_* ---------------------->| cycles, digits, co
 
 ## Results
 
-The figures below come from `signoff run signoff/kunpipe.toml` in `.ci/run` on a clean clone of commit f87db3a, on 2026-12-20. Every figure is from the schematic, because no block is drawn yet. The verdict was SIGNOFF OPEN: `signoff/pending` lists every row that is not met or not built, with its reason. The trim rows that hold at every corner read "not measured" because the trim bench simulates only tt until the corners are closed.
+The figures below come from `.ci/run` on a clean clone of commit 034ff80, on 2026-12-21, which took 5885 s. Every bench that uses fc_ota or front_array simulated their C-only extraction, and every other block its schematic. Both drawn cells ended SIGNOFF PASS in their own configurations (DRC, LVS and one row each: the array's summing-node capacitance to fixed nodes, 75.9 fF at most against 100 fF, and the OTA's DC gain in unity feedback, 73.7 dB at least against 66 dB). The converter's configuration ended SIGNOFF FAIL on six rows that were not yet listed, and `signoff/pending` now lists them with their figures. The flash and RSD threshold searches timed out in that run and have no figure.
 
-The trim bench at tt, in the same run:
+The trim bench in the same run:
 
-| Figure | Value | Limit |
-|---|---|---|
-| Largest code error at the 8 inputs (code_error_tt) | 1 LSB | 2 LSB |
-| Offset after trim | 0.31 LSB | 1 LSB |
-| Gain error after trim | 0.40 LSB | 2 LSB |
-| Codes found from 20 mV and +3% injected | TRIM_OFFSET 11, TRIM_REF 12 | |
-| Flash digit at T14/T2 in every gain-search conversion | 3 | 3 |
-| Largest VREFP and VREFN currents | 62.6 uA and 46.2 uA | |
-| Conversions | 39 | |
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| Offset DAC code found | 16 | 16 | 17 | |
+| Ref2 trim code found | 9 | 4 | 10 | |
+| Offset after trim | 0.31 LSB | 0.06 LSB | 0.31 LSB | 1 LSB |
+| Gain error after trim | 4.13 LSB | 12.27 LSB | 0.40 LSB | 2 LSB |
+| Largest code error at the 8 inputs | 3 LSB | 6 LSB | 1 LSB | 2 LSB |
+| Flash digit at T14/T2 in every gain-search conversion | 3 | 3 | 3 | 3 |
 
-All rows of the run:
+At typical and slow the largest code error is at -0.75 V (codes 29 and 26 against 32), and the codes run low over the negative half only, so the trim, which sets the gain at +0.6 V, leaves the negative half short. The fast corner, and every corner's positive half, hold.
+
+Supply current at the fast corner, printed by the same run's `supply` bench and held by no row: 183.2 uA (137.5 uA at tt, 102.0 uA at slow).
+
+All rows of the converter's configuration:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Corrected code at 8 DC inputs within plus and minus 0.75 V, after trim, largest error (transistors, typical) | at most 2 | 1 | LSB | tt | 1 | 1 | met on the schematic |
-| Corrected code at 8 DC inputs within plus and minus 0.75 V, after trim, largest error (transistors) | at most 2 |  | LSB |  |  |  | not measured |
-| Offset after trim without averaging, from 20 mV injected at the input and 3% on Ref2 (transistors) | at most 1 |  | LSB |  |  |  | not measured |
-| Gain error after trim without averaging, from 20 mV injected at the input and 3% on Ref2 (transistors) | at most 2 |  | LSB |  |  |  | not measured |
-| Front OTA DC gain (extracted layout) | at least 66 | 75.224 | dB | fast | 75.224 | 78.927 | met on the schematic |
-| Front OTA phase margin in its feedback network (extracted layout) | at least 55 | 88.551 | deg | fast | 88.551 | 88.927 | met on the schematic |
-| Front residue error 400 ns into the amplify phase, from its final value (extracted layout) | at most 2 | 0.2554 | mV | slow | 0.0031 | 0.2554 | met on the schematic |
-| Supply current at 100 kS/s (transistors, typical) | at most 240 | 138.25 | uA | tt | 138.25 | 138.25 | met on the schematic |
-| Supply current at 100 kS/s, stretch (transistors, typical) | at most 160 | 138.25 | uA | tt | 138.25 | 138.25 | met on the schematic (stretch) |
-| Front OTA common-mode loop phase margin | at least 45 | 71.782 | deg | fast | 71.782 | 72.99 | met on the schematic |
-| RSD OTA phase margin in its feedback network | at least 45 | 87.194 | deg | fast | 87.194 | 87.852 | met on the schematic |
-| RSD OTA common-mode loop phase margin | at least 45 | 70.285 | deg | fast | 70.285 | 72.165 | met on the schematic |
-| Ref2 phase margin with its decoupling and DAC load | at least 45 | 58.105 | deg | fast | 58.105 | 66.481 | met on the schematic |
-| Bias current after supply ramps, over its operating-point value | at least 0.95, at most 1.05 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Largest stage output common-mode error from T7 at the first amplify phase after a 1 us supply ramp and reset | at most 10 | 1.5655 | mV | slow | 0.2259 | 1.5655 | met on the schematic |
-| Natural offset at the converter input, 3 sigma about the mean, so that 20 mV injected stays inside the offset DAC range | at least -8, at most 8 | 10.662 | mV | tt, 3sigma of 30 samples | -10.363 | 10.662 | missed on the schematic |
-| Natural error of VR2 and the gain path, 3 sigma about the mean, so that 3% injected stays inside the Ref2 trim range | at least -1.3, at most 1.3 | 0.85076 | % | tt, 3sigma of 30 samples | -0.84026 | 0.85076 | met on the schematic |
-| Comparator offset, 3 sigma about the mean, inside the flash's 100 mV redundancy | at least -30, at most 30 | -21.297 | mV | tt, 3sigma of 30 samples | -21.297 | 17.171 | met on the schematic |
+| Corrected code at 8 DC inputs within plus and minus 0.75 V, after trim, largest error (transistors, typical) | at most 2 | 3 | LSB | tt | 3 | 3 | missed |
+| Corrected code at 8 DC inputs within plus and minus 0.75 V, after trim, largest error (transistors) | at most 2 | 6 | LSB | slow | 1 | 6 | missed |
+| Offset after trim without averaging, from 20 mV injected at the input and 3% on Ref2 (transistors) | at most 1 | 0.3125 | LSB | tt | 0.0625 | 0.3125 | met |
+| Gain error after trim without averaging, from 20 mV injected at the input and 3% on Ref2 (transistors) | at most 2 | 12.267 | LSB | slow | 0.4 | 12.267 | missed |
+| Front OTA DC gain (extracted layout) | at least 66 | 69.656 | dB | fast | 69.656 | 75.409 | met |
+| Front OTA phase margin in its feedback network (extracted layout) | at least 55 | 86.225 | deg | fast | 86.225 | 87.056 | met |
+| Front residue error 400 ns into the amplify phase, from its final value (extracted layout) | at most 2 | 1.1421 | mV | slow | 0.0625 | 1.1421 | met |
+| Supply current at 100 kS/s (transistors, typical) | at most 240 | 137.52 | uA | tt | 137.52 | 137.52 | met |
+| Supply current at 100 kS/s, stretch (transistors, typical) | at most 160 | 137.52 | uA | tt | 137.52 | 137.52 | met (stretch) |
+| Front OTA common-mode loop phase margin | at least 45 | 84.506 | deg | slow | 84.506 | 85.277 | met |
+| RSD OTA phase margin in its feedback network | at least 45 | 84.186 | deg | fast | 84.186 | 85.19 | met |
+| RSD OTA common-mode loop phase margin | at least 45 | 83.849 | deg | slow | 83.849 | 84.577 | met |
+| Ref2 phase margin with its decoupling and DAC load | at least 45 | 58.105 | deg | fast | 58.105 | 66.481 | met |
+| Bias current after supply ramps, over its operating-point value | at least 0.95, at most 1.05 | 0.99907 |  | slow | 0.99907 | 1 | met |
+| Largest stage output common-mode error from T7 at the first amplify phase after a 1 us supply ramp and reset | at most 10 | 19.117 | mV | fast | 11.605 | 19.117 | missed |
+| Natural offset at the converter input, 3 sigma about the mean, so that 20 mV injected stays inside the offset DAC range | at least -8, at most 8 | -9.514 | mV | tt, 3sigma of 30 samples | -9.514 | 1.6928 | missed |
+| Natural error of VR2 and the gain path, 3 sigma about the mean, so that 3% injected stays inside the Ref2 trim range | at least -1.3, at most 1.3 | 0.85076 | % | tt, 3sigma of 30 samples | -0.84026 | 0.85076 | met |
+| Comparator offset, 3 sigma about the mean, inside the flash's 100 mV redundancy | at least -30, at most 30 | -21.508 | mV | tt, 3sigma of 30 samples | -21.508 | 17.025 | met |
 | Instances of 1000 with DNL within 0.8 LSB after trim (model) | at least 99 |  | % |  |  |  | not measured |
 | Instances of 1000 with INL within 1.5 LSB after trim (model) | at least 99 |  | % |  |  |  | not measured |
 | SNDR, -1 dBFS sine near 45 kHz, with kT/C noise and .noise estimates (model, slow corner at 85 C) | at least 57 |  | dB |  |  |  | not measured |
@@ -76,12 +79,16 @@ All rows of the run:
 | Worst hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst setup slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Ref2 trim step, 0.15% of Vref within -2% and +5%, mean over codes 0 to 32 and 32 to 63 | at least 0.147, at most 0.1575 | 0.15141 | % | fast | 0.15141 | 0.15243 | met on the schematic |
-| VR2 error at the end of each amplify phase under the switched DAC load | at most 0.15 | 0.0632 | mV | tt | 0.0064 | 0.0632 | met on the schematic |
-| Comparator decision at 1 mV overdrive | at most 5 | 1.3634 | ns | slow | 0.5833 | 1.3634 | met on the schematic |
-| input_mux on-resistance over 0.5 to 1.3 V | at most 1000 | 608.41 | ohm | slow | 205.92 | 608.41 | met on the schematic |
-| Non-overlap between P1/P1E and P2/P2E | at least 3 | 4.658 | ns | fast | 4.658 | 8.251 | met on the schematic |
-| Main ladder mid-tap resistance | at most 40000 | 36304 | ohm | slow | 29021 | 36304 | met on the schematic |
+| Ref2 trim step, 0.15% of Vref within -2% and +5%, mean over codes 0 to 32 and 32 to 63 | at least 0.147, at most 0.1575 | 0.15141 | % | fast | 0.15141 | 0.15243 | met |
+| VR2 error at the end of each amplify phase under the switched DAC load | at most 0.15 | 0.0632 | mV | tt | 0.0064 | 0.0632 | met |
+| Comparator decision at 1 mV overdrive | at most 5 | 1.3743 | ns | slow | 0.596 | 1.3743 | met |
+| Largest error of a flash comparator's threshold inside the front end, kickback and timing included | at most 40 |  | mV |  |  |  | not measured |
+| Largest error of an RSD comparator's threshold inside the stage, from plus or minus 0.2 V | at most 50 |  | mV |  |  |  | not measured |
+| Smallest margin of a comparator strobe to its window's edges at the switch gates | at least 1 | 2.727 | ns | fast | 2.727 | 4.5738 | met |
+| Front DAC unit over the feedback unit, sigma over the mismatch samples | at most 0.06 | 0.062023 | % | tt, sigma of 30 samples | 0.062023 | 0.062023 | missed |
+| input_mux on-resistance over 0.5 to 1.3 V | at most 1000 | 608.41 | ohm | slow | 205.92 | 608.41 | met |
+| Non-overlap between P1/P1E and P2/P2E | at least 3 | 4.6581 | ns | fast | 4.6581 | 8.2607 | met |
+| Main ladder mid-tap resistance | at most 40000 | 36304 | ohm | slow | 29021 | 36304 | met |
 
 ## Set-up
 
@@ -163,11 +170,15 @@ The step setting was chosen by the convergence run (`make convergence`, the benc
 | gear, reltol=1e-3 (trtol 1) | 524.6875 | 896.3125 | 797.9375 | 0 | 964 to 982 s |
 | trap, reltol=1e-3, xtrtol=5 | 524.8125 | 893.9375 | 832.0625 | 34.1 LSB | 368 to 415 s |
 
-Those CPU times were taken with about 20 runs sharing the 8 cores. Trap with `xtrtol=5` stepped over the start of a comparator's regeneration and gave the +0.44 V input a flash digit of 3 in place of 2, so it is not used. The benches run gear with `xtrtol=3`. On the mid tap at the fast corner with both drawn cells extracted, at commit 4e66aec, it read 521.5625, as gear with trtol 1 did, in 623 s against 770 s, where trap with `xtrtol=5` read 447.4375 with a flash digit of -1. Its own convergence run at typical and slow is @@CONV@@.
+Those CPU times were taken with about 20 runs sharing the 8 cores. Trap with `xtrtol=5` stepped over the start of a comparator's regeneration and gave the +0.44 V input a flash digit of 3 in place of 2, so it is not used. The benches run gear with `xtrtol=3`. On the mid tap at the fast corner with both drawn cells extracted, at commit 4e66aec, it read 521.5625, as gear with trtol 1 did, in 623 s against 770 s, where trap with `xtrtol=5` read 447.4375 with a flash digit of -1. Its own convergence run at typical and slow was started beside the last CI run at low priority and had not finished at the end of this change, so it is listed in `signoff/pending`.
 
 | Run | Measured | Budget |
 |---|---|---|
-@@TIMES@@
+| One test-mode conversion of 7.2 us, trap with xtrtol=5, five runs sharing the cores, schematic, commit 547903d | 137 s of analysis, 19 s a simulated us | 12 s a us |
+| The same conversion in the convergence run, about 20 runs sharing the cores: trap xtrtol=5, gear, reference | 368 to 415 s, 964 to 982 s, 1662 to 1716 s | |
+| Mid tap at fast, extracted front MDAC, loaded machine: gear xtrtol=3 against gear trtol 1 | 623 s against 770 s | |
+| Trim bench at three corners together in `.ci/run` of commit 034ff80, gear xtrtol=3, 29 to 31 conversions a corner | about 97 minutes | 20 minutes a corner |
+| Whole `.ci/run` of commit 034ff80 on 8 cores, two low-priority runs outside CI beside it | 5885 s | 60 minutes, aim 30 |
 
 The trim bench takes two search decisions a round from parallel conversions and runs at most four conversions at once, because each whole-converter run holds about 0.9 GB and the three corners run together. An earlier run with one conversion per code of a round at three corners was stopped by the kernel's out-of-memory killer.
 
