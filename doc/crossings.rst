@@ -51,7 +51,9 @@ Results
 -------
 
 The table below comes from one ``make crossings`` at commit ac682db, on the schematic of every
-block. The crossing configuration has no rows, so the last column compares each figure with the
+block. That commit predates the comparators' gated output latch, the strobes inside the window
+and the drawn front MDAC, so the table does not yet speak for today's circuit; a run on it is
+listed in ``signoff/pending``. The crossing configuration has no rows, so the last column compares each figure with the
 row that ``signoff/kunpipe.limits.toml`` (the specification's) or ``signoff/kunpipe.toml`` (the
 project's) holds at the sign-off corners.
 
