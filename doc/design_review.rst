@@ -191,7 +191,9 @@ the trim bench's decks where a figure was needed.
        nodes, stayed there into the next residue.
      - misses dnl_yield
      - The summing nodes are reset in every non-overlap as well as while idle.
-     - Traced RSD stage gain (``doc/failures/strobe-kickback.md``).
+     - Traced RSD stage gain: 2.03 before (``doc/failures/strobe-kickback.md``), 1.998 to 2.000
+       over the seven RSD amplify phases of a traced normal conversion of +0.75 V at tt,
+       schematic, commit bcf5945, each taken as (r(k+1) + D VR2) / r(k).
    * - R20
      - The front top plates open on the later of P1E and C0N, and a routed controller may delay C0N.
      - degrades margin

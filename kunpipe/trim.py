@@ -20,7 +20,10 @@ INJECTED_VR2 = 0.03
 
 # Timing of one conversion: the first clock edge starts c0, CODE is published one cycle
 # after the last decision (c6 in normal mode, c7 in test mode)
-FIRST_EDGE = 50e-9
+# The first edge waits 2 us for the selected taps to settle. The hold capacitors pull T14 and T2
+# by 0.3 V when the selection is made, and the taps recover through the 14 kohm main string with a
+# 110 ns (tt) to 145 ns (slow) time constant. In continuous conversion they have 9 us to recover.
+FIRST_EDGE = 2e-6
 PUBLISHED = {False: 6, True: 7}
 
 # Solver settings: options and xtrtol, which overrides the trtol of 1 that any XSPICE

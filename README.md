@@ -156,6 +156,8 @@ The trim runs in test mode (CAL high), one conversion per search step, with no a
 2. Set CAL_SEL to 2 so that the inputs read T14/T2 (+0.6 V). Search TRIM_REF the same way so that x(T14/T2) - x(T8) reaches 384. A higher code raises VR2 and lowers the span.
 3. Load each new code with a rising edge on TRIM_LOAD, and read the codes in use back on TRIM_OFFSET_Q and TRIM_REF_Q.
 
+Allow 2 us between a change of CAL_SEL and the start of the next conversion, or discard that conversion. The hold capacitors on the converter inputs pull the selected taps when the selection changes, and the taps recover through the main string with a time constant of about 145 ns at slow (`doc/failures/tap-settling.md`).
+
 The trim bench (`python3 -m kunpipe.trim`, the bench `trim` of `signoff/kunpipe.toml`) runs this procedure on the transistor-level converter with 20 mV injected at the input_mux outputs and Ref2's output raised by 3%. It takes two search decisions a round from parallel conversions of every code that those decisions can need, which finds the same codes as the one-step search, and then converts the 8 inputs, both ends of full scale and the mid tap in parallel. `make opposite` runs the same procedure with -20 mV and -3% injected, outside CI.
 
 ## Simulation time
