@@ -64,11 +64,17 @@ XMNR1 frep vbref VSSA VSSA sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10
 XMNR2 frep vbref VSSA VSSA sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * Cascode bias
-XMPB2 pb2 IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMPB2C vbnc2 vbpc pb2 VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* XMPB2 has no cascode on purpose. Every other PMOS branch is cascoded from vbpc, and vbpc is
+* pulled down from vbnc2, so a cascoded XMPB2 let the OTA stay off after a supply ramp.
+XMPB2 vbnc2 IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMNB2 vbnc2 vbnc2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fold nodes near 0.35 V
 XMPB3 vbpc vbpc VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.3 to 0.4 V across the PMOS sources
 XMNB3 vbpc vbnc2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=7.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 uA in triode
+
+* Start-up
+* While vbpc sits near the supply, every cascode is off and the bias sink alone would have to pull
+* IBIAS off its 3 pF of gates. XMSTART pulls IBIAS down until vbpc falls, then stays off.
+XMSTART IBIAS vbpc VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * CMFB sense
 XCSP OUTP ctrl sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 m=8 mult=8 $ 104 fF

@@ -117,8 +117,7 @@ foreach name {TC1 TC2 TC3 TC4 TC5 RC1 RC2 DC1 CP1 CN1 CN2 CP2 CP3 CN3 DC2 RC3 RC
 lappend rows [list cascodes VDDA $cascodes]
 
 lappend rows [list pmisc VDDA {
-    {XMPB2 sky130_fd_pr__pfet_01v8 3 3 VDDA IBIAS pb2}
-    {XMPB2C sky130_fd_pr__pfet_01v8 2 1 pb2 vbpc vbnc2}
+    {XMPB2 sky130_fd_pr__pfet_01v8 3 3 VDDA IBIAS vbnc2}
     {XMPB3 sky130_fd_pr__pfet_01v8 0.42 6 VDDA vbpc vbpc}
     {XMINVP sky130_fd_pr__pfet_01v8 1 0.15 VDDA AMP ampb}
     {XMSHP sky130_fd_pr__pfet_01v8_lvt 1 0.35 OUTP AMP OUTN}
@@ -160,6 +159,7 @@ lappend rows [list ncascodes VSSA $ncascodes]
 lappend rows [list nmisc VSSA {
     {XMNB2 sky130_fd_pr__nfet_01v8 0.42 8 VSSA vbnc2 vbnc2}
     {XMNB3 sky130_fd_pr__nfet_01v8 0.42 7.5 VSSA vbnc2 vbpc}
+    {XMSTART sky130_fd_pr__nfet_01v8 0.42 4 VSSA vbpc IBIAS}
     {XMINVN sky130_fd_pr__nfet_01v8 0.65 0.15 VSSA AMP ampb}
     {XMSHN sky130_fd_pr__nfet_01v8_lvt 1 0.15 OUTP ampb OUTN}
     {XMRPN sky130_fd_pr__nfet_01v8_lvt 1 0.15 VCMREF ampb OUTP}
@@ -265,9 +265,11 @@ for {set i 0} {$i < 8} {incr i} {
 }
 
 # Spines
-# Every net has a vertical metal4 spine right of the rows. OUTP, OUTN and ctrl come first and
-# run up to the capacitors, so their straps cross no other spine.
-set netorder {OUTP OUTN ctrl}
+# Every net has a vertical metal4 spine right of the rows. OUTP, ctrl and OUTN come first and
+# run up to the capacitors, so their straps cross no other spine. The ctrl spine stands between
+# the two output spines because any coupling that favours one output turns the residue into
+# common-mode error.
+set netorder {OUTP ctrl OUTN}
 foreach channel $channels {
     lassign $channel rowname down downy up upy
     foreach net [concat $down $up] { add_net netorder $net }
