@@ -107,6 +107,14 @@ echo "common mode in reset: front $&frontcmhold V, RSD $&rsdcmhold V, reference 
 echo "front residue $&frontdiff V, RSD residue $&rsddiff V"
 echo "cm_error_mv = $&cm_error_mv"
 
+* Residue error, to tell a running OTA from one that only holds its reset charge
+let residue_error_mv = 1000*abs(frontdiffend + 0.8)
+let errrsdres = 1000*abs(rsddiffend - 0.8)
+if errrsdres > residue_error_mv
+  let residue_error_mv = errrsdres
+end
+echo "residue_error_mv = $&residue_error_mv"
+
 * Slow ramp
 alterparam tramp=1m
 reset

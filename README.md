@@ -172,7 +172,7 @@ The step setting was chosen by the convergence run (`make convergence`, the benc
 | gear, reltol=1e-3 (trtol 1) | 524.6875 | 896.3125 | 797.9375 | 0 | 964 to 982 s |
 | trap, reltol=1e-3, xtrtol=5 | 524.8125 | 893.9375 | 832.0625 | 34.1 LSB | 368 to 415 s |
 
-Those CPU times were taken with about 20 runs sharing the 8 cores. Trap with `xtrtol=5` stepped over the start of a comparator's regeneration and gave the +0.44 V input a flash digit of 3 in place of 2, so it is not used. The benches run gear with `xtrtol=3`. On the mid tap at the fast corner with both drawn cells extracted, at commit 4e66aec, it read 521.5625, as gear with trtol 1 did, in 623 s against 770 s, where trap with `xtrtol=5` read 447.4375 with a flash digit of -1. Its own convergence run (`make convergence`, schematic, commit 584957e, on an otherwise idle machine) read 524.6875, 896.3125 and 797.9375 at typical, equal to the reference, and 524.6875 and 893.9375 at slow against the reference's 524.6875 and 893.8125, a shift of 1/8 LSB. The reference of the slow +0.44 V case (gear3 read 797.9375) had not finished when this was written, so that case stays listed in `signoff/pending`.
+Those CPU times were taken with about 20 runs sharing the 8 cores. Trap with `xtrtol=5` stepped over the start of a comparator's regeneration and gave the +0.44 V input a flash digit of 3 in place of 2, so it is not used. The benches run gear with `xtrtol=3`. On the mid tap at the fast corner with both drawn cells extracted, at commit 4e66aec, it read 521.5625, as gear with trtol 1 did, in 623 s against 770 s, where trap with `xtrtol=5` read 447.4375 with a flash digit of -1. Its own convergence run (`make convergence`, schematic, commit 584957e, on an otherwise idle machine) read 524.6875, 896.3125 and 797.9375 at typical, equal to the reference, and 524.6875 and 893.9375 at slow against the reference's 524.6875 and 893.8125, a shift of 1/8 LSB. The reference of the slow +0.44 V case, run afterwards alone with the same deck and schematic, read 797.9375, equal to gear with `xtrtol=3`, in 928 s of wall time.
 
 | Run | Measured | Budget |
 |---|---|---|
