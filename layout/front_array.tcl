@@ -59,9 +59,11 @@ proc put {name x y} {
 load front_array
 snap internal
 
-# Capacitor map, rows from the bottom, 22 columns. The second half of the
-# rows is the first half turned through 180 degrees, so every group sits
-# about the array's centre. P rows are 0, 3, 4, 7 and N rows 1, 2, 5, 6.
+# Capacitor map, rows from the bottom, 22 columns. P rows are 0, 2, 4, 6
+# and N rows 1, 3, 5, 7, and each N row is the P row opposite it turned
+# through 180 degrees, so the two halves are alike down to the end rows.
+# Each side's outer rows are mirror images, as are its inner rows, and
+# both pairs share a midpoint, so every group of a side has one centroid.
 # F is the feedback unit, 1a to 3b the DAC halves, O0 to O5 the offset
 # sub-units (single, so placed next to the centre) and X a spare dummy.
 set outer {F 1a 2b 3a F 1b 2a 3b F 1a 2b 3a 1b F 2a 3b 1a F 2b 3a 1b 2a}
@@ -80,9 +82,9 @@ proc turned {row} {
     return $result
 }
 
-set map [list $outer [lreverse $outer] [lreverse $inner] $inner \
-    [turned $inner] [turned [lreverse $inner]] $outer [lreverse $outer]]
-set sides {P N N P P N N P}
+set map [list $outer $outer $inner [turned [lreverse $inner]] \
+    [turned $inner] [lreverse $inner] [lreverse $outer] [lreverse $outer]]
+set sides {P N P N P N P N}
 
 # Bottom plate net of a map entry on a side
 proc bottom_net {token side} {
@@ -161,35 +163,50 @@ for {set r 0} {$r < 8} {incr r} {
     lappend row_groups [concat VSSA_$side $slots [lsort $offsets]]
 }
 
-# Row heights: rows 2k and 2k+1 share the channel between them
+# Row heights: rows 2k and 2k+1 share the channel between them. A dummy
+# row stands in each gap between channel pairs, as at both ends, so no top
+# plate faces the other side's top plates across a gap. Every channel has
+# the height of the fullest, which keeps the centroids of each side.
+set track_count 0
+foreach lower {0 2 4 6} {
+    set count [expr {[llength [lindex $row_groups $lower]] + [llength [lindex $row_groups [expr {$lower + 1}]]]}]
+    set track_count [expr {max($track_count, $count)}]
+}
+set channel_height [expr {2 * $track_margin + ($track_count - 1) * $track_pitch}]
 set y 59000
 set row_y [list $y]
+set dummy_y [list $y]
 set channel_base {}
 for {set r 0} {$r < 8} {incr r} {
     if {$r % 2 == 0} {
+        if {$r > 0} {
+            set y [expr {$y + 2 * $plate_half_y + 1500}]
+            lappend dummy_y $y
+        }
         set y [expr {$y + 2 * $plate_half_y + 1500}]
     } else {
-        set count [expr {[llength [lindex $row_groups [expr {$r - 1}]]] + [llength [lindex $row_groups $r]]}]
-        set height [expr {2 * $track_margin + ($count - 1) * $track_pitch}]
         lappend channel_base [expr {$y + $plate_half_y + $track_margin}]
-        set y [expr {$y + 2 * $plate_half_y + $height}]
+        set y [expr {$y + 2 * $plate_half_y + $channel_height}]
     }
     lappend row_y $y
 }
 set y [expr {$y + 2 * $plate_half_y + 1500}]
 lappend row_y $y
+lappend dummy_y $y
 # row_y holds the bottom dummy row, array rows 0 to 7, the top dummy row
 proc array_row_y {r} { global row_y; return [lindex $row_y [expr {$r + 1}]] }
 
 # Track of a routing group in the channel of row r. The lower row's tracks
 # count up from its plates and the upper row's down from its own.
 proc track_y {r group} {
-    global row_groups channel_base track_pitch
+    global row_groups channel_base track_pitch track_count
     set pair [expr {$r / 2}]
-    set lower [lindex $row_groups [expr {2 * $pair}]]
-    set upper [lindex $row_groups [expr {2 * $pair + 1}]]
-    set order [concat $lower [lreverse $upper]]
-    return [expr {[lindex $channel_base $pair] + [lsearch $order $group] * $track_pitch}]
+    set base [lindex $channel_base $pair]
+    set index [lsearch [lindex $row_groups $r] $group]
+    if {$r % 2 == 0} {
+        return [expr {$base + $index * $track_pitch}]
+    }
+    return [expr {$base + ($track_count - 1 - $index) * $track_pitch}]
 }
 
 # Array columns 2, 4 and on to 22 are mirrored, so that every bottom plate
@@ -204,29 +221,37 @@ proc unit_x {c offset} {
     return [expr {[column_x [expr {$c + 1}]] + $offset}]
 }
 
-# Every unit, dummies included
-for {set row 0} {$row < 10} {incr row} {
+# Every unit, dummy rows first
+foreach yy $dummy_y {
     for {set c 0} {$c < $columns} {incr c} {
-        put front_array_unit [column_x $c] [lindex $row_y $row]
-        if {$row > 0 && $row < 9 && $c > 0 && $c < 23 && [mirrored [expr {$c - 1}]]} {
+        put front_array_unit [column_x $c] $yy
+        if {$c == 23} { sideways }
+    }
+}
+# The right dummy column is mirrored, so the array and its ring are alike
+# under a half turn
+for {set r 0} {$r < 8} {incr r} {
+    for {set c 0} {$c < $columns} {incr c} {
+        put front_array_unit [column_x $c] [array_row_y $r]
+        if {$c == 23 || ($c > 0 && $c < 23 && [mirrored [expr {$c - 1}]])} {
             sideways
         }
     }
 }
 
 # Short each dummy's plates and tie the ring together
-set ring_bottom [lindex $row_y 0]
-set ring_top [lindex $row_y 9]
-foreach yy [list $ring_bottom $ring_top] {
+set ring_bottom [lindex $dummy_y 0]
+set ring_top [lindex $dummy_y end]
+foreach yy $dummy_y {
     rect metal4 [expr {[column_x 0] - 1735}] [expr {$yy - 700}] \
-        [expr {[column_x 23] + 2110}] [expr {$yy + 700}]
+        [expr {[column_x 23] + 1735}] [expr {$yy + 700}]
 }
-foreach c {0 23} {
+foreach c {0 23} sign {1 -1} {
     set x [column_x $c]
-    rect metal4 [expr {$x + 1630}] $ring_bottom [expr {$x + 2110}] $ring_top
+    rect metal4 [expr {$x + $sign * 1630}] $ring_bottom [expr {$x + $sign * 2110}] $ring_top
     for {set r 0} {$r < 8} {incr r} {
-        rect metal4 [expr {$x + 275}] [expr {[array_row_y $r] - 600}] \
-            [expr {$x + 1630}] [expr {[array_row_y $r] + 600}]
+        rect metal4 [expr {$x + $sign * 275}] [expr {[array_row_y $r] - 600}] \
+            [expr {$x + $sign * 1630}] [expr {[array_row_y $r] + 600}]
     }
 }
 
@@ -240,8 +265,8 @@ for {set r 0} {$r < 8} {incr r} {
             rect metal4 [expr {[column_x 0] + 2110}] [expr {$yy - 600}] \
                 [expr {[column_x 1] + 1630}] [expr {$yy + 600}]
         } else {
-            rect metal4 [expr {[column_x 22] - 2110}] [expr {$yy - 600}] \
-                [expr {[column_x 23] + 1630}] [expr {$yy + 600}]
+            rect metal4 [expr {[column_x 22] - 1630}] [expr {$yy - 600}] \
+                [expr {[column_x 23] - 2110}] [expr {$yy + 600}]
         }
     }
 }
@@ -307,13 +332,10 @@ foreach key [array names reach] {
     lappend trunk_top($group) $ty
 }
 
-# Every trunk of a side rises to the same height, so each crosses the same summing strips
-foreach side {P N} groups [list $p_groups $n_groups] {
-    set top 0
-    foreach group $groups {
-        set top [expr {max($top, [lindex [lsort -integer $trunk_top($group)] end])}]
-    }
-    foreach group [concat $groups VSSA_$side] { lappend trunk_top($group) $top }
+# Every trunk rises past the top row, so each crosses all four strips of its side
+set trunk_end [expr {[array_row_y 7] + 800}]
+foreach group [concat $p_groups $n_groups VSSA_P VSSA_N SUMP SUMN] {
+    lappend trunk_top($group) $trunk_end
 }
 
 # Top plates: one metal5 strip per row, joined on its side's trunk. Each
@@ -405,8 +427,10 @@ for {set j 0} {$j < $count} {incr j} {
 set n_gates {TRK TOP AMPF U1H U1HB U1L U1LB U2H U2HB U2L U2LB U3H U3HB U3L U3LB
     OX0 OX1 OX2 OX3 OX4 OX5 OXB0 OXB1 OXB2 OXB3 OXB4 OXB5}
 set p_gates {TRKB TOPB AMPFB OX0 OX1 OX2 OX3 OX4 OX5 OXB0 OXB1 OXB2 OXB3 OXB4 OXB5}
-# Summing buses sit among fixed nets, away from the bottom plate buses
-set middle {VSSA SUMP SUMN VR2 VREFN S2 S4 S8 S16 S32 S64 AINP AINN OUTP OUTN VTF}
+# Summing buses sit among fixed nets, away from the bottom plate buses.
+# SUMP and SUMN share one track, each on its own side of the centre, so
+# both run beside the VSSA bus for the same length.
+set middle {VSSA SUM VR2 VREFN S2 S4 S8 S16 S32 S64 AINP AINN OUTP OUTN VTF}
 set bus_pitch 600
 for {set i 0} {$i < [llength $n_gates]} {incr i} {
     set n_bus_y([lindex $n_gates $i]) [expr {$i * $bus_pitch}]
@@ -421,6 +445,8 @@ set mid_base [expr {$nring_y2 + 1000}]
 for {set i 0} {$i < [llength $middle]} {incr i} {
     set mid_y([lindex $middle $i]) [expr {$mid_base + $i * $bus_pitch}]
 }
+set mid_y(SUMP) $mid_y(SUM)
+set mid_y(SUMN) $mid_y(SUM)
 for {set t 0} {$t < 13} {incr t} {
     set mid_y([lindex $p_nets $t]) [expr {$mid_base + ($i + $t) * $bus_pitch}]
     set mid_y([lindex $n_nets $t]) [expr {$mid_base + ($i + $t) * $bus_pitch}]
