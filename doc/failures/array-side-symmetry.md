@@ -35,4 +35,4 @@ The array is now 13 rows of 24 MIM sites instead of 10, and its bounding box gre
 | front_offset sigma at tt (mV) | 1.87 | 2.37 |
 | front_offset_spread at tt (mV) | -9.51 | 7.61 |
 
-The offset figures come from `signoff sim signoff/kunpipe.toml front_offset --corner tt -j 2` with both front cells extracted, at 30 samples. The extracted netlist's device order changed with the layout, so each seed now draws its mismatch for different devices. The rise in sigma from 1.87 mV to 2.37 mV therefore comes at least partly from the new draw, which no second seed has checked. `signoff run signoff/front_array.toml -j 2` ends SIGNOFF PASS, with SUMP at 90.91 fF and SUMN at 90.97 fF in the summing bench at the worst corner.
+The offset figures come from `signoff sim signoff/kunpipe.toml front_offset --corner tt -j 2` with both front cells extracted, at 30 samples. The extracted netlist's device order changed with the layout, so each seed now draws its mismatch for different devices. The rise in sigma from 1.87 mV to 2.37 mV therefore comes at least partly from the new draw, which no second seed has checked. `signoff run signoff/front_array.toml -j 2` ends SIGNOFF PASS, with SUMP at 90.91 fF and SUMN at 90.97 fF in the summing bench at the worst corner. `signoff sim signoff/kunpipe.toml cap_ratio --corner tt -j 2` gives unit_ratio_spread 0.0401%, against 0.0620% before, again from a new draw. `signoff sim signoff/kunpipe.toml front_settle --corner tt -j 2` gives 0.1774 mV.
