@@ -128,7 +128,7 @@ The front MDAC's two cells are drawn by Magic scripts from the kit's device gene
 
 | Cell | Script | Configuration | Matching | Picture |
 |---|---|---|---|---|
-| front_array | `layout/front_array.tcl` | `signoff/front_array.toml` | 10 by 24 MIM sites, a common-centroid map turned through 180 degrees with a ring of dummies, every unit routed with the same coupling to its summing node | `doc/front_array.png` |
+| front_array | `layout/front_array.tcl` | `signoff/front_array.toml` | 13 rows of 24 MIM sites, P and N rows alternating with each N row the P row opposite it turned through 180 degrees, a dummy row between channel pairs and a ring of dummies, every unit routed with the same coupling to its summing node | `doc/front_array.png` |
 | fc_ota | `layout/fc_ota.tcl` | `signoff/fc_ota.toml` | input pair interleaved P N N P N P P N, sinks and loads interleaved, guard rings around each row | `doc/fc_ota.png` |
 
 `make array-ratios` extracts the array and prints each unit's capacitance to its summing node, coupling included, and its ratio to the feedback unit.
