@@ -1,0 +1,21 @@
+# Outer flash thresholds miss at the fast corner
+
+The `flash_threshold` searches of this change (schematic with the drawn front MDAC extracted) met the 40 mV row at tt and slow and missed it at fast.
+
+| Corner | Comparator 1 | 2 | 3 | 4 | 5 | 6 |
+|---|---|---|---|---|---|---|
+| tt | +35.94 | +20.31 | +7.81 | -7.81 | -20.31 | -35.94 |
+| slow | +14.06 | +10.94 | +1.56 | -1.56 | -10.94 | -14.06 |
+| fast | +45.31 | +26.56 | +7.81 | -7.81 | -26.56 | -45.31 |
+
+The figures are in mV, each within 1.6 mV. Every threshold moves toward zero by about 9% of itself at fast, 7% at tt and 3% at slow, so the outer pair misses first.
+
+## Cause
+
+A trial of comparator 6 (T13 against T3, nominal +0.5 V) at fast with the input at its flip point, 0.4547 V, shows the tap pair losing more than the input. Before the strobe the comparator saw 45 mV less input than threshold. In the first 0.3 ns after FCLK rose, T3 rose by 104 mV and T13 by 26 mV, so the tap pair fell from 0.4999 V to 0.4219 V. The input pair fell only from 0.4547 V to 0.4317 V, with AINN up 33 mV and AINP up 10 mV. The comparator's overdrive had turned to +10 mV by the time its pair drains were near the rail, and it decided high.
+
+The reference devices on the low tap conduct hardest, so that tap takes the largest kick, and each tap carries only 0.52 pF against the inputs' 4.5 pF. The kick therefore narrows the tap pair more than the input pair, and the error grows with the pair's spacing. The ladder's 8.2 kohm segments do not restore a tap within the decision.
+
+## Fix
+
+None yet. This change keeps the circuit as it is and only measures it. The kicks on the taps and on the inputs need to match. `flash-kickback.md` met the opposite imbalance with 1.25 pF on the inputs, where tripling the taps' decoupling made the outer comparators worse. With 4.5 pF on the inputs, the taps are now the side that moves more.

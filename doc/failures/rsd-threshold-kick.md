@@ -1,0 +1,21 @@
+# RSD comparators decide on their own kick
+
+The first complete `rsd_threshold` searches (the deck of this change, fc_ota drawn and extracted, the other blocks schematic) put the set A and set B thresholds far outside the 50 mV row at tt and fast, while slow met it.
+
+| Corner | Set A high | Set A low | Set B high | Set B low | Final | Row |
+|---|---|---|---|---|---|---|
+| tt | +138.75 | -133.75 | +136.25 | -133.75 | -1.25 | missed |
+| slow | +36.25 | -31.25 | +36.25 | -31.25 | -1.25 | met |
+| fast | beyond +160 | beyond -160 | beyond +160 | beyond -160 | -1.25 | missed |
+
+The figures are in mV at the stage output, each within 1.25 mV. At fast all four searches ended at the edge of their 160 mV window, and the deck printed 158.75 mV as a lower bound. Every threshold moves away from zero, so the stage needs more than 0.2 V of output to call a high decision.
+
+## Cause
+
+A trial at tt with a front residue of 0.169 V, just below set A's high flip point, shows where the output is lost. Set A's output stood at 0.3379 V differential before the c1 P1 strobe, and the hi comparator's inputs CINP and CINN read the same. Within 0.2 ns of the strobe's rise, CINP and CINN read 0.2007 V differential and their common mode had risen from 0.852 V to 0.973 V. The taps T10 and T6 read 0.1868 V then. The stage output itself fell only to 0.313 V, so the kick lands behind the source-select transmission gates, on the small capacitance of CINP and CINN. The comparator's input-side difference had turned negative by 0.4 ns, and it decided low on an output 138 mV above its threshold.
+
+The input pairs' tails rise with the strobe and pull the gates up through their gate capacitance. The lower of the two inputs drives the more strongly conducting device, so it is pulled further, and the kick always shrinks the differential. At slow the decision forms later, and the transmission gates have more time to bring CINP and CINN back to the output, which fits the smaller error there.
+
+## Fix
+
+None yet. This change keeps the circuit as it is and only measures it. The RSD comparators need their inputs held against the strobe's kick for the first half nanosecond, for example by more capacitance at CINP and CINN or a lower-resistance source select, as the flash got with the input multiplexer's 4.5 pF.
