@@ -18,6 +18,7 @@ BENCHES = [
     "ref2_settle",
     "startup",
     "clock_overlap",
+    "supply",
 ]
 
 

@@ -45,17 +45,17 @@ prints no figures. To run some benches again, name them::
 
    make crossings CROSSING_BENCHES="clock_overlap"
 
-The whole set takes about 9 minutes, most of it in ``comparator_speed`` and ``front_settle``.
+The whole set takes about 30 minutes, most of it in ``supply``, ``front_settle`` and ``comparator_speed``.
 
 Results
 -------
 
-The table below comes from one ``make crossings`` at commit ac682db, on the schematic of every
-block. That commit predates the comparators' gated output latch, the strobes inside the window
-and the drawn front MDAC, so the table does not yet speak for today's circuit; a run on it is
-listed in ``signoff/pending``. The crossing configuration has no rows, so the last column compares each figure with the
-row that ``signoff/kunpipe.limits.toml`` (the specification's) or ``signoff/kunpipe.toml`` (the
-project's) holds at the sign-off corners.
+The table below comes from ``make crossings`` at commit 934f8ae, with fc_ota and front_array drawn and
+extracted (C only) and every other block on its schematic. ``front_settle`` at ``slow_low_rc`` was
+run again alone after the front array's layout changed during the first run, and ``supply`` was
+added to the set and run after the others. The crossing configuration has no rows, so the last
+column compares each figure with the row that ``signoff/kunpipe.limits.toml`` (the specification's)
+or ``signoff/kunpipe.toml`` (the project's) holds at the sign-off corners.
 
 .. list-table::
    :header-rows: 1
@@ -88,42 +88,42 @@ project's) holds at the sign-off corners.
      - yes
    * - ``comparator_speed``
      - ``slow_low_rc``
-     - decision_ns 1.363, wrong_decisions 0, rsd_threshold_error_mv -49.7
+     - decision_ns 1.374, wrong_decisions 0, rsd_threshold_error_mv -49.7
      - project, comparator_decision, at most 5 ns
      - yes
    * - ``comparator_speed``
      - ``fast_high_rc``
-     - decision_ns 0.671, wrong_decisions 0, rsd_threshold_error_mv -14.4
+     - decision_ns 0.694, wrong_decisions 0, rsd_threshold_error_mv -14.8
      - project, comparator_decision, at most 5 ns
      - yes
    * - ``front_ota_ac``
      - ``slow_low_rc``
-     - dc_gain_db 79.37, pm_deg 88.53, cm_pm_deg 71.71, tail_headroom_mv 129
+     - dc_gain_db 75.77, pm_deg 86.28, cm_pm_deg 85.28
      - specification, front_ota_gain (66 dB), front_ota_pm (55 deg), front_cm_pm (45 deg)
      - yes
    * - ``front_ota_ac``
      - ``fast_high_rc``
-     - dc_gain_db 75.10, pm_deg 88.93, cm_pm_deg 72.66, tail_headroom_mv 198
+     - dc_gain_db 71.91, pm_deg 86.84, cm_pm_deg 84.62
      - specification, front_ota_gain (66 dB), front_ota_pm (55 deg), front_cm_pm (45 deg)
      - yes
    * - ``front_settle``
      - ``slow_low_rc``
-     - error_mv 0.01, residue_v 0.8008
+     - error_mv 0.0018, residue_v 0.8003
      - specification, front_settle, at most 2 mV
      - yes
    * - ``front_settle``
      - ``fast_high_rc``
-     - error_mv 0.586, residue_v 0.7982
+     - error_mv 1.619, residue_v 0.7975
      - specification, front_settle, at most 2 mV
      - yes
    * - ``rsd_ota_ac``
      - ``slow_low_rc``
-     - pm_deg 87.19, cm_pm_deg 70.46, dc_gain_db 77.97, tail_headroom_mv 113
+     - pm_deg 84.46, cm_pm_deg 84.78, dc_gain_db 74.86
      - specification, rsd_ota_pm and rsd_cm_pm, at least 45 deg
      - yes
    * - ``rsd_ota_ac``
      - ``fast_high_rc``
-     - pm_deg 87.79, cm_pm_deg 71.68, dc_gain_db 72.87, tail_headroom_mv 149
+     - pm_deg 84.68, cm_pm_deg 83.73, dc_gain_db 71.95
      - specification, rsd_ota_pm and rsd_cm_pm, at least 45 deg
      - yes
    * - ``ref2_ac``
@@ -158,44 +158,51 @@ project's) holds at the sign-off corners.
      - yes
    * - ``startup``
      - ``slow_low_rc``
-     - ibias_ratio 1, cm_error_mv 0.23
-     - specification, bias_startup (0.95 to 1.05), cm_startup (at most 10 mV)
+     - ibias_ratio 1, cm_error_mv 0.29, residue_error_mv 1.20
+     - specification, bias_startup (0.95 to 1.05), cm_startup (at most 10 mV); project, startup_residue (at most 20 mV)
      - yes
    * - ``startup``
      - ``fast_high_rc``
-     - ibias_ratio 1, cm_error_mv 3.23
-     - specification, bias_startup (0.95 to 1.05), cm_startup (at most 10 mV)
+     - ibias_ratio 1, cm_error_mv 3.01, residue_error_mv 2.16
+     - specification, bias_startup (0.95 to 1.05), cm_startup (at most 10 mV); project, startup_residue (at most 20 mV)
      - yes
    * - ``clock_overlap``
      - ``slow_low_rc``
-     - gap_ns 5.369, early_ns 2.488
+     - gap_ns 5.345, early_ns 7.261
      - project, clock_gap, at least 3 ns
      - yes
    * - ``clock_overlap``
      - ``fast_high_rc``
-     - gap_ns 8.066, early_ns 2.427
+     - gap_ns 8.064, early_ns 12.72
      - project, clock_gap, at least 3 ns
+     - yes
+   * - ``supply``
+     - ``slow_low_rc``
+     - strobe_margin_ns 2.657, idd_ua 143.5
+     - project, strobe_margin, at least 1 ns; specification, supply_current (at most 240 uA)
+     - yes
+   * - ``supply``
+     - ``fast_high_rc``
+     - strobe_margin_ns 4.983, idd_ua 127.4
+     - project, strobe_margin, at least 1 ns; specification, supply_current (at most 240 uA)
      - yes
 
 Every block worked at both crossings, and every figure that a row holds met it. Three figures come
-clearly closer to their limits here than at any sign-off corner:
+closer to their limits here than at any sign-off corner:
 
 - The ladder's mid-tap resistance at ``fast_high_rc`` is 38754 ohm, 3% under the 40000 ohm row,
   because high resistors at 85 C give the highest resistance of any case run. The slow corner gives
   36304 ohm.
-- The front residue error at ``fast_high_rc`` is 0.586 mV against 0.255 mV at the slow corner, still
-  well inside 2 mV.
-- The stage output common-mode error after start-up at ``fast_high_rc`` is 3.23 mV against 1.57 mV
-  at the slow corner, inside 10 mV.
-
-The front OTA's DC gain at ``fast_high_rc`` (75.10 dB) is 0.13 dB under the fast corner's, and its
-phase margins at ``slow_low_rc`` are within 0.1 degree of the corners' lowest. The other figures
-lie inside the range of the sign-off corners, or beyond it on the safe side.
+- The front residue error at ``fast_high_rc`` is 1.62 mV against the 2 mV row. The last clean-clone
+  CI run gave 1.14 mV at the slow corner as the worst sign-off figure.
+- The window from an early phase's fall to its late phase's fall is 7.26 ns at ``slow_low_rc``,
+  about the fast corner's 7.2 ns, because low resistors shorten the delay leaf while slow
+  transistors lengthen the gates. The strobes keep 2.66 ns from the window's edges there, against
+  2.73 ns at the fast corner.
 
 The comparator bench contains no kit resistors or capacitors, so its figures at ``slow_low_rc`` are
-those of the slow corner. Its rsd_threshold_error_mv of -49.7 mV there (-18.3 mV at tt) is held by
-no row, and stays inside the RSD stage's 0.2 V redundancy.
+those of the slow corner. Its rsd_threshold_error_mv of -49.7 mV there is the lone comparator's and
+is held by no row. The RSD comparators' thresholds inside the stage are the row ``rsd_threshold``.
 
-Run ``make crossings CROSSING_BENCHES="clock_overlap"`` again after any change to
-``cells/clockgen.spice`` or to the phase gating. The figures above are from the generator at commit
-ac682db.
+Run ``make crossings CROSSING_BENCHES="clock_overlap supply"`` again after any change to
+``cells/clockgen.spice``, ``cells/rcdelay.spice`` or ``netlist/strobes.spice``.

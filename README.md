@@ -160,6 +160,12 @@ Allow 2 us between a change of CAL_SEL and the start of the next conversion, or 
 
 The trim bench (`python3 -m kunpipe.trim`, the bench `trim` of `signoff/kunpipe.toml`) runs this procedure on the transistor-level converter with 20 mV injected at the input_mux outputs and Ref2's output raised by 3%. It takes two search decisions a round from parallel conversions of every code that those decisions can need, which finds the same codes as the one-step search, and then converts the 8 inputs, both ends of full scale and the mid tap in parallel. `make opposite` runs the same procedure with -20 mV and -3% injected, outside CI.
 
+The opposite injection (`make opposite`, the bench `opposite` of `records/kunpipe.toml`, every block on its schematic) gave:
+
+| Corner | Run | Offset code | Ref2 code | Flash digit at T14/T2 | Offset after trim | Gain error after trim | Largest code error |
+|---|---|---|---|---|---|---|---|
+| tt | commit a4d1807 | 51 | 51 | 3 in every conversion | 0.19 LSB | 0.13 LSB | 1 LSB |
+
 ## Simulation time
 
 Every whole-converter run starts ngspice with the kit's init (`set ngbehavior=hsa`, `set ng_nomodcheck`) written into its own folder, and asks for KLU. With the init, a whole-converter deck expands in about 5 to 10 s instead of 44 to 86 s (`doc/failures/expansion-time.md`).
