@@ -166,6 +166,7 @@ The opposite injection (`make opposite`, the bench `opposite` of `records/kunpip
 | Corner | Run | Offset code | Ref2 code | Flash digit at T14/T2 | Offset after trim | Gain error after trim | Largest code error |
 |---|---|---|---|---|---|---|---|
 | tt | commit a4d1807 | 51 | 51 | 3 in every conversion | 0.19 LSB | 0.13 LSB | 1 LSB |
+| slow | commit 27b699f | 51 | 51 | 3 in every conversion | 0.31 LSB | 0.27 LSB | 1 LSB |
 | fast | commit 27b699f | 51 | 50 | 3 in every conversion | 0.31 LSB | 0.13 LSB | 1 LSB |
 
 ## Simulation time
