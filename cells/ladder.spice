@@ -25,21 +25,22 @@ XRM15 T15 VREFP VSSA sky130_fd_pr__res_high_po_5p73 l=143.85
 XRMD0 VREFN VREFN VSSA sky130_fd_pr__res_high_po_5p73 l=35
 XRMD1 VREFP VREFP VSSA sky130_fd_pr__res_high_po_5p73 l=35
 
-* tap decoupling, two units (0.52 pF) a tap
+* tap decoupling, two units (0.52 pF) a tap, six (1.56 pF) on the flash taps
 * Comparator kickback must see about the same capacitance on the taps as on the signal inputs.
+* With 0.52 pF the low tap of the outer flash pair took the larger kick and its threshold missed by 45 mV at fast.
 XCT1 T1 VSSA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 m=40 mult=40
 XCT2 T2 VSSA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 m=40 mult=40
-XCT3 T3 VSSA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 m=40 mult=40
+XCT3 T3 VSSA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 m=120 mult=120
 XCT4 T4 VSSA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 m=40 mult=40
-XCT5 T5 VSSA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 m=40 mult=40
+XCT5 T5 VSSA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 m=120 mult=120
 XCT6 T6 VSSA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 m=40 mult=40
-XCT7 T7 VSSA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 m=40 mult=40
+XCT7 T7 VSSA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 m=120 mult=120
 XCT8 T8 VSSA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 m=40 mult=40
-XCT9 T9 VSSA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 m=40 mult=40
+XCT9 T9 VSSA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 m=120 mult=120
 XCT10 T10 VSSA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 m=40 mult=40
-XCT11 T11 VSSA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 m=40 mult=40
+XCT11 T11 VSSA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 m=120 mult=120
 XCT12 T12 VSSA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 m=40 mult=40
-XCT13 T13 VSSA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 m=40 mult=40
+XCT13 T13 VSSA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 m=120 mult=120
 XCT14 T14 VSSA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 m=40 mult=40
 XCT15 T15 VSSA sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 m=40 mult=40
 

@@ -29,13 +29,16 @@ PUBLISHED = {False: 6, True: 7}
 # Solver settings: options and xtrtol, which overrides the trtol of 1 that any XSPICE
 # device forces. Trap with xtrtol=5 stepped over the start of comparator regenerations and
 # moved readings by up to 34 LSB in the convergence run, so the bench runs gear with xtrtol=3.
+# chgtol=3e-14 loosens the truncation error on small charges and takes a third fewer time steps.
+# At 1e-13 the slow +0.44 V input read 0.5 LSB above the reference, and at 1e-12 T14/T2 read 17.5 LSB high.
 SOLVERS = {
     "reference": ("klu method=gear reltol=1e-4", None),
     "gear": ("klu method=gear reltol=1e-3", None),
     "gear3": ("klu method=gear reltol=1e-3", 3),
+    "gear3q": ("klu method=gear reltol=1e-3 chgtol=3e-14", 3),
     "trap5": ("klu method=trap reltol=1e-3", 5),
 }
-SOLVER = "gear3"
+SOLVER = "gear3q"
 STEP = "10n"
 
 # Decisions of each search taken in one round of parallel conversions

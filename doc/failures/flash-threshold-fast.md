@@ -18,4 +18,8 @@ The reference devices on the low tap conduct hardest, so that tap takes the larg
 
 ## Fix
 
-None yet. This change keeps the circuit as it is and only measures it. The kicks on the taps and on the inputs need to match. `flash-kickback.md` met the opposite imbalance with 1.25 pF on the inputs, where tripling the taps' decoupling made the outer comparators worse. With 4.5 pF on the inputs, the taps are now the side that moves more.
+The six flash taps (T3 to T13, odd) now carry six units, 1.56 pF, and the other taps keep two. Their kick then matches the inputs' again. The search of comparator 6 in the `flash_threshold` deck, run by hand on the schematic cells (front array not extracted), gave -1.56 mV at fast, -1.56 mV at tt and +1.56 mV at slow, against +45.31, +35.94 and +14.06 mV before, and comparator 3 gave +1.56 mV at fast.
+
+An earlier attempt (`flash-kickback.md`) tripled the taps' decoupling while the inputs held 1.25 pF, and the outer comparators got worse. With 4.5 pF on the inputs, the same step balances the two sides.
+
+Dummy input devices in the comparator, which give back the pair's channel charge, moved comparator 6 at fast to -23.4 mV. They were dropped for the RSD comparators' sake (`rsd-threshold-kick.md`).

@@ -18,4 +18,17 @@ The input pairs' tails rise with the strobe and pull the gates up through their 
 
 ## Fix
 
-None yet. This change keeps the circuit as it is and only measures it. The RSD comparators need their inputs held against the strobe's kick for the first half nanosecond, for example by more capacitance at CINP and CINN or a lower-resistance source select, as the flash got with the input multiplexer's 4.5 pF.
+The four source-select switches are now `tgate_wide`, 16 times `tgate`, so the kick on CINP and CINN drains into the stage output before the decision forms. The set A high search of the `rsd_threshold` deck, run by hand on the schematic cells with only the stage's netlist changed, gave:
+
+| Source select | tt | fast | slow |
+|---|---|---|---|
+| `tgate` (as before) | +151.25 | +158.75 | +36.25 (from the search above) |
+| 8 times `tgate` | +33.75 | +48.75 | -16.25 |
+| 16 times `tgate` | +21.25 | +28.75 | -23.75 |
+
+All five searches with the 16-times switches gave 28.75 mV at fast and 23.75 mV at slow as their largest error, with the final comparator within 1.25 mV. With stiff signal inputs the remaining error at slow has the other sign, which fits the kick that the reference taps T10 and T6 still take.
+
+Two other fixes were tried and dropped:
+
+- Dummy input devices in the comparator, two thirds of each pair device with source and drain on an inverted clock, so that each gives back the channel charge that its pair device takes. They cancelled the kick at tt (-1.25 mV), but the dummies released before the tails turned on at slow and after at fast, and the error went to -71.25 mV at slow and +48.75 mV at fast.
+- 0.45 pF on CINP and CINN with the dummies: -13.75 mV at tt, -6.25 mV at fast, -56.25 mV at slow. The capacitance also loads the front OTA in c0.
