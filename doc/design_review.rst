@@ -151,7 +151,9 @@ the trim bench's decks where a figure was needed.
        had no feedback around it, and called residues 0.1 V beyond their threshold.
      - misses code_error at corners
      - Every comparator strobes inside the window between the fall of the early phase and the
-       fall of the late phase, from ``netlist/strobes.spice``.
+       fall of the late phase, from ``netlist/strobes.spice``. The RSD comparators read their
+       source through ``tgate_wide``, so the strobe's own kick drains before the decision
+       (``doc/failures/rsd-threshold-kick.md``).
      - ``rsd_threshold`` at every corner.
    * - R14
      - The flash strobed 0.2 ns before P1 fell at typical, with nothing checking the margin at slow
@@ -178,7 +180,8 @@ the trim bench's decks where a figure was needed.
      - figures of unknown accuracy
      - The convergence run compares the bench's setting with gear at reltol=1e-4 on the mid tap,
        T14/T2 and one input. Trap with ``xtrtol=5`` moved one reading by 34 LSB at typical and is
-       not used; the decks run gear with ``xtrtol=3``.
+       not used; the decks run gear with ``xtrtol=3`` and ``chgtol=3e-14``, which read the
+       reference's x in all three cases at tt and slow (``chgtol=1e-13`` moved one by 0.5 LSB at slow).
      - ``make convergence``, recorded in the README.
    * - R18
      - A decision strobed inside the window reached the DAC of the set still amplifying.
@@ -203,5 +206,6 @@ the trim bench's decks where a figure was needed.
      - With the offset injected the other way, the +0.5 V flash comparator called T14/T2 low in
        every gain-search conversion.
      - misses trim_gain and code_error
-     - See ``doc/failures/flash-kickback.md``.
+     - 4.5 pF on the flash inputs (``doc/failures/flash-kickback.md``) and 1.56 pF on each flash
+       tap (``doc/failures/flash-threshold-fast.md``), so inputs and taps take like kicks.
      - ``flash_threshold`` at every corner; the opposite-sign trim (``make opposite``).

@@ -183,12 +183,28 @@ The step setting was chosen by the convergence run (`make convergence`, the benc
 
 Those CPU times were taken with about 20 runs sharing the 8 cores. Trap with `xtrtol=5` stepped over the start of a comparator's regeneration and gave the +0.44 V input a flash digit of 3 in place of 2, so it is not used. The benches run gear with `xtrtol=3`. On the mid tap at the fast corner with both drawn cells extracted, at commit 4e66aec, it read 521.5625, as gear with trtol 1 did, in 623 s against 770 s, where trap with `xtrtol=5` read 447.4375 with a flash digit of -1. Its own convergence run (`make convergence`, schematic, commit 584957e, on an otherwise idle machine) read 524.6875, 896.3125 and 797.9375 at typical, equal to the reference, and 524.6875 and 893.9375 at slow against the reference's 524.6875 and 893.8125, a shift of 1/8 LSB. The reference of the slow +0.44 V case, run afterwards alone with the same deck and schematic, read 797.9375, equal to gear with `xtrtol=3`, in 928 s of wall time.
 
+The conversions now also set `chgtol=3e-14`, which loosens the truncation error on small charges. The convergence run on this change's circuit (`make convergence`, schematic, the tree of commit 23c3053 with `chgtol=1e-13` in its place) gave:
+
+| Setting | Corner | x, mid tap | x, T14/T2 | x, +0.44 V | Largest shift |
+|---|---|---|---|---|---|
+| reference: gear, reltol=1e-4 | tt | 524.6875 | 897.1875 | 797.9375 | |
+| gear, `xtrtol=3`, `chgtol=1e-13` | tt | 524.8125 | 897.1875 | 797.9375 | 1/8 LSB |
+| gear, `xtrtol=3`, `chgtol=3e-14` | tt | 524.6875 | 897.1875 | 797.9375 | 0 |
+| reference: gear, reltol=1e-4 | slow | 524.6875 | 897.3125 | 798.0625 | |
+| gear, `xtrtol=3`, `chgtol=1e-13` | slow | 524.6875 | 897.5625 | 798.5625 | 0.5 LSB |
+| gear, `xtrtol=3`, `chgtol=3e-14` | slow | 524.6875 | 897.3125 | 798.0625 | 0 |
+| gear, `xtrtol=3` | slow | 524.6875 | 897.3125 | 798.0625 | 0 |
+
+The `chgtol=3e-14` rows and the last row come from single runs of the same decks outside `make convergence`, with that run's netlists. `chgtol=1e-13` is not used. The threshold decks keep the default tolerance: in a copy of the `rsd_threshold` deck at tt (schematic), `chgtol=1e-13` moved one threshold from 18.75 to 106.25 mV.
+
 | Run | Measured | Budget |
 |---|---|---|
 | One test-mode conversion of 7.2 us, trap with xtrtol=5, five runs sharing the cores, schematic, commit 547903d | 137 s of analysis, 19 s a simulated us | 12 s a us |
 | The same conversion in the convergence run, about 20 runs sharing the cores: trap xtrtol=5, gear, reference | 368 to 415 s, 964 to 982 s, 1662 to 1716 s | |
 | Mid tap at fast, extracted front MDAC, loaded machine: gear xtrtol=3 against gear trtol 1 | 623 s against 770 s | |
 | One test-mode conversion with the 2 us lead for the taps, T14/T2 at tt, extracted front cells, seven runs sharing the cores, commit 43052f9 | 351 s, against 372 s for the same conversion starting at 50 ns | |
+| One test-mode conversion at T14/T2, tt, extracted front cells, circuit of commit 1a44f79, seven or eight runs sharing the cores: gear `xtrtol=3` against the same with `chgtol=1e-13` | 349 s and 5667 time points against 203 s and 2615, both x = 894.5625 | |
+| The three convergence cases at slow, schematic, commit 23c3053, six runs sharing the cores: gear `xtrtol=3` against the same with `chgtol=3e-14` | 360 to 370 s and 5655 to 5722 time points against 274 to 278 s and 3705 to 3796 | |
 | Trim bench at three corners together in `.ci/run` of commit 034ff80, gear xtrtol=3, 29 to 31 conversions a corner | about 97 minutes | 20 minutes a corner |
 | The same in `.ci/run` of commit 1a44f79, 29 conversions a corner, raised in priority after 50 minutes | 82 to 89 minutes | 20 minutes a corner |
 | Whole `.ci/run` of commit 034ff80 on 8 cores, two low-priority runs outside CI beside it | 5885 s | 60 minutes, aim 30 |
