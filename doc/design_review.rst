@@ -152,7 +152,7 @@ the trim bench's decks where a figure was needed.
      - misses code_error at corners
      - Every comparator strobes inside the window between the fall of the early phase and the
        fall of the late phase, from ``netlist/strobes.spice``. The RSD comparators read their
-       source through ``tgate_wide``, so the strobe's own kick drains before the decision
+       own stage's output through ``tgate_wide``, so the strobe's own kick drains before the decision
        (``doc/failures/rsd-threshold-kick.md``).
      - ``rsd_threshold`` at every corner.
    * - R14

@@ -28,22 +28,20 @@ RESET_N, START, CAL, CAL_SEL, TRIM_* ---------------------->| cycles, digits, co
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 1a44f79, on 2026-12-21, which took 5586 s. Every bench that uses fc_ota or front_array simulated their C-only extraction, and every other block its schematic. Both drawn cells ended SIGNOFF PASS in their own configurations (DRC, LVS and one row each: the array's summing-node capacitance to fixed nodes, at most 100 fF, and the OTA's DC gain in unity feedback, at least 66 dB). The converter's configuration ended SIGNOFF OPEN, and every row that it did not meet is listed in `signoff/pending`.
-
-About 50 minutes into that run, the trim bench's ngspice runs were given a higher scheduling priority (nice -5, later -10) by hand so that its three corners would end inside the bench's 100-minute time-out, which they did after 82 to 89 minutes. The other benches ran slower for it. The flash threshold searches gave 35.9 mV at tt and 14.1 mV at slow and timed out at fast after their 20 minutes, and the RSD threshold searches timed out at their 30 minutes at every corner. The figures of those two rows in `signoff/pending` come from `signoff sim` runs of the same decks, one corner at a time. The trim bench's time-out is now 130 minutes. The trim bench's time-out is now 130 minutes.
+The figures below come from `.ci/run` on a clean clone of commit 224f900, on 2026-12-21, with an empty HOME, which took 4307 s. Nothing else ran on the machine beside it. Every bench that uses fc_ota or front_array simulated their C-only extraction, and every other block its schematic. Both drawn cells ended SIGNOFF PASS in their own configurations (DRC, LVS and one row each: the array's summing-node capacitance to fixed nodes, at most 100 fF, and the OTA's DC gain in unity feedback, at least 66 dB). The converter's configuration ended SIGNOFF OPEN, and every row that it did not meet is listed in `signoff/pending`.
 
 The trim bench in the same run:
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
 | Offset DAC code found | 12 | 12 | 12 | |
-| Ref2 trim code found | 12 | 12 | 11 | |
+| Ref2 trim code found | 12 | 12 | 10 | |
 | Offset after trim | 0.19 LSB | 0.06 LSB | 0.31 LSB | 1 LSB |
-| Gain error after trim | 0.53 LSB | 0.27 LSB | 1.20 LSB | 2 LSB |
+| Gain error after trim | 0.53 LSB | 0.40 LSB | 0.40 LSB | 2 LSB |
 | Largest code error at the 8 inputs | 1 LSB | 1 LSB | 1 LSB | 2 LSB |
 | Flash digit at T14/T2 in every gain-search conversion | 3 | 3 | 3 | 3 |
 
-Supply current at the fast corner, printed by the same run's `supply` bench and held by no row: 183.4 uA (137.6 uA at tt, 102.1 uA at slow).
+Supply current at the fast corner, printed by the same run's `supply` bench and held by no row: 183.5 uA (137.6 uA at tt, 102.1 uA at slow).
 
 All rows of the converter's configuration, as the run printed them (signoff calls every run "on the schematic"; the rows marked extracted layout and every bench that contains the front MDAC ran with it extracted):
 
@@ -52,12 +50,12 @@ All rows of the converter's configuration, as the run printed them (signoff call
 | Corrected code at 8 DC inputs within plus and minus 0.75 V, after trim, largest error (transistors, typical) | at most 2 | 1 | LSB | tt | 1 | 1 | met |
 | Corrected code at 8 DC inputs within plus and minus 0.75 V, after trim, largest error (transistors) | at most 2 | 1 | LSB | tt | 1 | 1 | met |
 | Offset after trim without averaging, from 20 mV injected at the input and 3% on Ref2 (transistors) | at most 1 | 0.3125 | LSB | fast | 0.0625 | 0.3125 | met |
-| Gain error after trim without averaging, from 20 mV injected at the input and 3% on Ref2 (transistors) | at most 2 | 1.2 | LSB | fast | 0.26667 | 1.2 | met |
+| Gain error after trim without averaging, from 20 mV injected at the input and 3% on Ref2 (transistors) | at most 2 | 0.53333 | LSB | tt | 0.4 | 0.53333 | met |
 | Front OTA DC gain (extracted layout) | at least 66 | 69.553 | dB | fast | 69.553 | 75.423 | met |
 | Front OTA phase margin in its feedback network (extracted layout) | at least 55 | 86.189 | deg | fast | 86.189 | 87.035 | met |
-| Front residue error 400 ns into the amplify phase, from its final value (extracted layout) | at most 2 | 1.0924 | mV | slow | 0.0537 | 1.0924 | met |
-| Supply current at 100 kS/s (transistors, typical) | at most 240 | 137.56 | uA | tt | 137.56 | 137.56 | met |
-| Supply current at 100 kS/s, stretch (transistors, typical) | at most 160 | 137.56 | uA | tt | 137.56 | 137.56 | met (stretch) |
+| Front residue error 400 ns into the amplify phase, from its final value (extracted layout) | at most 2 | 1.2401 | mV | slow | 0.0633 | 1.2401 | met |
+| Supply current at 100 kS/s (transistors, typical) | at most 240 | 137.6 | uA | tt | 137.6 | 137.6 | met |
+| Supply current at 100 kS/s, stretch (transistors, typical) | at most 160 | 137.6 | uA | tt | 137.6 | 137.6 | met (stretch) |
 | Front OTA common-mode loop phase margin | at least 45 | 84.594 | deg | slow | 84.594 | 85.38 | met |
 | RSD OTA phase margin in its feedback network | at least 45 | 84.139 | deg | fast | 84.139 | 85.162 | met |
 | RSD OTA common-mode loop phase margin | at least 45 | 83.972 | deg | slow | 83.972 | 84.752 | met |
@@ -82,9 +80,9 @@ All rows of the converter's configuration, as the run printed them (signoff call
 | Ref2 trim step, 0.15% of Vref within -2% and +5%, mean over codes 0 to 32 and 32 to 63 | at least 0.147, at most 0.1575 | 0.15141 | % | fast | 0.15141 | 0.15243 | met |
 | VR2 error at the end of each amplify phase under the switched DAC load | at most 0.15 | 0.0632 | mV | tt | 0.0064 | 0.0632 | met |
 | Comparator decision at 1 mV overdrive | at most 5 | 1.3743 | ns | slow | 0.596 | 1.3743 | met |
-| Largest error of a flash comparator's threshold inside the front end, kickback and timing included | at most 40 |  | mV |  |  |  | not measured |
-| Largest error of an RSD comparator's threshold inside the stage, from plus or minus 0.2 V | at most 50 |  | mV |  |  |  | not measured |
-| Smallest margin of a comparator strobe to its window's edges at the switch gates | at least 1 | 2.7314 | ns | fast | 2.7314 | 4.6011 | met |
+| Largest error of a flash comparator's threshold inside the front end, kickback and timing included | at most 40 | 1.5625 | mV | tt | 1.5625 | 1.5625 | met |
+| Largest error of an RSD comparator's threshold inside the stage, from plus or minus 0.2 V | at most 50 | 31.25 | mV | slow | 6.25 | 31.25 | met |
+| Smallest margin of a comparator strobe to its window's edges at the switch gates | at least 1 | 2.7313 | ns | fast | 2.7313 | 4.5263 | met |
 | Front DAC unit over the feedback unit, sigma over the mismatch samples | at most 0.06 | 0.04011 | % | tt, sigma of 30 samples | 0.04011 | 0.04011 | met |
 | Largest error of the -0.8 and +0.8 V stage residues at the first amplify phase after the supply ramp | at most 20 | 5.7772 | mV | fast | 1.1296 | 5.7772 | met |
 | input_mux on-resistance over 0.5 to 1.3 V | at most 1000 | 608.41 | ohm | slow | 205.92 | 608.41 | met |
@@ -209,6 +207,10 @@ The `chgtol=3e-14` rows and the last row come from single runs of the same decks
 | The same in `.ci/run` of commit 1a44f79, 29 conversions a corner, raised in priority after 50 minutes | 82 to 89 minutes | 20 minutes a corner |
 | Whole `.ci/run` of commit 034ff80 on 8 cores, two low-priority runs outside CI beside it | 5885 s | 60 minutes, aim 30 |
 | Whole `.ci/run` of commit 1a44f79 on 8 cores, a `front_offset` run beside it for its first 24 minutes, the trim raised in priority after 50 | 5586 s | 60 minutes, aim 30 |
+| Trim bench at three corners together in `.ci/run` of commit 23c3053, gear `xtrtol=3` with `chgtol=3e-14`, 29 conversions a corner, single experiment decks beside it in its last 30 minutes | 72.6 to 76.8 minutes | 20 minutes a corner |
+| Whole `.ci/run` of commit 23c3053 on 8 cores, the same experiment decks beside it | 4691 s | 60 minutes, aim 30 |
+| Trim bench at three corners together in `.ci/run` of commit 224f900, nothing beside it | 66.5 to 70.5 minutes | 20 minutes a corner |
+| Whole `.ci/run` of commit 224f900 on 8 cores, nothing beside it | 4307 s | 60 minutes, aim 30 |
 
 The trim bench takes two search decisions a round from parallel conversions and runs at most four conversions at once, because each whole-converter run holds about 0.9 GB and the three corners run together. An earlier run with one conversion per code of a round at three corners was stopped by the kernel's out-of-memory killer.
 

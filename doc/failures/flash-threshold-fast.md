@@ -18,7 +18,7 @@ The reference devices on the low tap conduct hardest, so that tap takes the larg
 
 ## Fix
 
-The six flash taps (T3 to T13, odd) now carry six units, 1.56 pF, and the other taps keep two. Their kick then matches the inputs' again. The search of comparator 6 in the `flash_threshold` deck, run by hand on the schematic cells (front array not extracted), gave -1.56 mV at fast, -1.56 mV at tt and +1.56 mV at slow, against +45.31, +35.94 and +14.06 mV before, and comparator 3 gave +1.56 mV at fast.
+The six flash taps (T3 to T13, odd) now carry six units, 1.56 pF, and the other taps keep two. Their kick then matches the inputs' again. The search of comparator 6 in the `flash_threshold` deck, run by hand on the schematic cells (front array not extracted), gave -1.56 mV at fast, -1.56 mV at tt and +1.56 mV at slow, against +45.31, +35.94 and +14.06 mV before, and comparator 3 gave +1.56 mV at fast. The `.ci/run` of commit 224f900 (front MDAC extracted) gave 1.5625 mV as the largest error at tt, slow and fast.
 
 An earlier attempt (`flash-kickback.md`) tripled the taps' decoupling while the inputs held 1.25 pF, and the outer comparators got worse. With 4.5 pF on the inputs, the same step balances the two sides.
 

@@ -18,15 +18,16 @@ The input pairs' tails rise with the strobe and pull the gates up through their 
 
 ## Fix
 
-The four source-select switches are now `tgate_wide`, 16 times `tgate`, so the kick on CINP and CINN drains into the stage output before the decision forms. The set A high search of the `rsd_threshold` deck, run by hand on the schematic cells with only the stage's netlist changed, gave:
+The two source-select switches from the stage's own output are now `tgate_wide`, 16 times `tgate`, so the kick on CINP and CINN drains into the stage output before the decision forms. The set A high search of a copy of the `rsd_threshold` deck, on the schematic cells with only the stage's netlist changed, gave (all four switches wide; the row below it has only the own-output pair wide):
 
 | Source select | tt | fast | slow |
 |---|---|---|---|
 | `tgate` (as before) | +151.25 | +158.75 | +36.25 (from the search above) |
 | 8 times `tgate` | +33.75 | +48.75 | -16.25 |
 | 16 times `tgate` | +21.25 | +28.75 | -23.75 |
+| 16 times `tgate` from the own output only | | +31.25 | -21.25 |
 
-All five searches with the 16-times switches gave 28.75 mV at fast and 23.75 mV at slow as their largest error, with the final comparator within 1.25 mV. With stiff signal inputs the remaining error at slow has the other sign, which fits the kick that the reference taps T10 and T6 still take.
+With all four switches wide, the front output settled to 2.21 mV at slow in the `.ci/run` of commit 23c3053 (2 mV row, 1.09 mV before), because the wide switches from the front output load it; with those two back to `tgate` it read 1.24 mV. The `.ci/run` of commit 224f900 then gave 6.25, 31.25 and 13.75 mV at tt, slow and fast. All five searches of the hand-built deck with all four switches wide gave 28.75 mV at fast and 23.75 mV at slow as their largest error, with the final comparator within 1.25 mV. With stiff signal inputs the remaining error at slow has the other sign, which fits the kick that the reference taps T10 and T6 still take.
 
 Two other fixes were tried and dropped:
 
