@@ -207,7 +207,7 @@ The `chgtol=3e-14` rows and the last row come from single runs of the same decks
 | The same in `.ci/run` of commit 1a44f79, 29 conversions a corner, raised in priority after 50 minutes | 82 to 89 minutes | 20 minutes a corner |
 | Whole `.ci/run` of commit 034ff80 on 8 cores, two low-priority runs outside CI beside it | 5885 s | 60 minutes, aim 30 |
 | Whole `.ci/run` of commit 1a44f79 on 8 cores, a `front_offset` run beside it for its first 24 minutes, the trim raised in priority after 50 | 5586 s | 60 minutes, aim 30 |
-| Trim bench at three corners together in `.ci/run` of commit 23c3053, gear `xtrtol=3` with `chgtol=3e-14`, 29 conversions a corner, single experiment decks beside it in its last 30 minutes | 72.6 to 76.8 minutes | 20 minutes a corner |
+| Trim bench at three corners together in `.ci/run` of commit 23c3053, gear `xtrtol=3` with `chgtol=3e-14`, 29 conversions a corner, single experiment decks beside it in its last 20 minutes | 72.6 to 76.8 minutes | 20 minutes a corner |
 | Whole `.ci/run` of commit 23c3053 on 8 cores, the same experiment decks beside it | 4691 s | 60 minutes, aim 30 |
 | Trim bench at three corners together in `.ci/run` of commit 224f900, nothing beside it | 66.5 to 70.5 minutes | 20 minutes a corner |
 | Whole `.ci/run` of commit 224f900 on 8 cores, nothing beside it | 4307 s | 60 minutes, aim 30 |
