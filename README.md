@@ -193,7 +193,7 @@ The conversions now also set `chgtol=3e-14`, which loosens the truncation error 
 | gear, `xtrtol=3`, `chgtol=3e-14` | slow | 524.6875 | 897.3125 | 798.0625 | 0 |
 | gear, `xtrtol=3` | slow | 524.6875 | 897.3125 | 798.0625 | 0 |
 
-The `chgtol=3e-14` rows and the last row come from single runs of the same decks outside `make convergence`, with that run's netlists. `chgtol=1e-13` is not used. The threshold decks keep the default tolerance: in a copy of the `rsd_threshold` deck at tt (schematic), `chgtol=1e-13` moved one threshold from 18.75 to 106.25 mV.
+The `chgtol=3e-14` rows and the last row come from single runs of the same decks outside `make convergence`, with that run's netlists. `chgtol=1e-13` is not used. The landed circuit (commit 224f900) has the RSD stage's two switches from the front output back at `tgate`, and no convergence run has been made on it. The threshold decks keep the default tolerance: in a copy of the `rsd_threshold` deck at tt (schematic), `chgtol=1e-13` moved one threshold from 18.75 to 106.25 mV.
 
 | Run | Measured | Budget |
 |---|---|---|
