@@ -51,7 +51,7 @@ crossings:
 
 # Solver convergence and the trim with opposite injected errors, recorded outside CI
 convergence: all
-	signoff sim records/kunpipe.toml convergence --corner tt,slow --out build/signoff/convergence
+	signoff sim records/kunpipe.toml convergence --corner slow,fast --out build/signoff/convergence
 
 opposite: all
 	signoff sim records/kunpipe.toml opposite --corner tt,slow,fast --out build/signoff/opposite

@@ -5,11 +5,17 @@ import sys
 
 from kunpipe import trim
 
-# Test-mode conversions that the trim reads: the mid tap, T14/T2, and one of the eight inputs
+# Test-mode conversions with an input in every flash segment: the two trim readings, the mid tap
+# and T14/T2 (+0.6 V), and inputs from the converter's pins. With the bench's 20 mV injected the
+# flash sees -0.62 V at the lowest, which takes the -0.5 V comparator 120 mV of overdrive.
 CASES = [
+    ("low", -0.64, 0),
+    ("minus4", -0.40, 0),
+    ("minus2", -0.20, 0),
     ("mid", 0.0, 1),
+    ("plus2", 0.20, 0),
+    ("plus4", 0.40, 0),
     ("gain", 0.0, 2),
-    ("input", 0.44, 0),
 ]
 OFFSET_CODE = 32
 REF_CODE = 32
@@ -29,11 +35,15 @@ def main():
                        float(os.environ["SIGNOFF_VDD"]))
     # The reference against the bench's own setting; other settings were compared once and recorded
     solvers = ["reference", trim.SOLVER]
+    # Start the slow references first, so that the bench's own conversions fill the gaps
     jobs = [(volts, OFFSET_CODE, REF_CODE, True, select, f"{case}_{solver}", solver)
-            for case, volts, select in CASES for solver in solvers]
+            for solver in solvers for case, volts, select in CASES]
     print(f"convergence: {len(jobs)} conversions at {os.environ.get('SIGNOFF_CORNER', 'no corner')}", flush=True)
     results = bench.convert_many(jobs)
     readings = {(job[5].rsplit("_", 1)[0], job[6]): result["x"] for job, result in zip(jobs, results)}
+    for case, volts, select in CASES:
+        shift = readings[(case, trim.SOLVER)] - readings[(case, "reference")]
+        print(f"{case}_shift_lsb = {shift:.4f}")
     fast = shifts(readings, trim.SOLVER)
     print(f"{trim.SOLVER}_shift_lsb = {fast:.4f}")
     print(f"{trim.SOLVER} solver {'within' if fast <= BOUND else 'beyond'} 1/8 LSB of the reference", flush=True)

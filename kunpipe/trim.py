@@ -29,16 +29,15 @@ PUBLISHED = {False: 6, True: 7}
 # Solver settings: options and xtrtol, which overrides the trtol of 1 that any XSPICE
 # device forces. Trap with xtrtol=5 stepped over the start of comparator regenerations and
 # moved readings by up to 34 LSB in the convergence run, so the bench runs gear with xtrtol=3.
-# chgtol=3e-14 loosens the truncation error on small charges and takes a third fewer time steps.
-# At 1e-13 the slow +0.44 V input read 0.5 LSB above the reference, and at 1e-12 T14/T2 read 17.5 LSB high.
+# The default chgtol stays: at 3e-14 gear stepped over a flash comparator's regeneration at
+# slow and resolved it against 124 mV of overdrive.
 SOLVERS = {
     "reference": ("klu method=gear reltol=1e-4", None),
     "gear": ("klu method=gear reltol=1e-3", None),
     "gear3": ("klu method=gear reltol=1e-3", 3),
-    "gear3q": ("klu method=gear reltol=1e-3 chgtol=3e-14", 3),
     "trap5": ("klu method=trap reltol=1e-3", 5),
 }
-SOLVER = "gear3q"
+SOLVER = "gear3"
 STEP = "10n"
 
 # Decisions of each search taken in one round of parallel conversions
@@ -49,6 +48,38 @@ WORKERS = 4
 
 PINS = ["code9", "code8", "code7", "code6", "code5", "code4", "code3", "code2", "code1", "code0", "fine2", "fine1", "fine0"]
 FLASH = ["q1", "q2", "q3", "q4", "q5", "q6"]
+
+# Flash comparators' reference taps (REFP, REFN), as netlist/flash.spice connects them
+FLASH_TAPS = [("t3", "t13"), ("t5", "t11"), ("t7", "t9"), ("t9", "t7"), ("t11", "t5"), ("t13", "t3")]
+STROBE_NODES = ["ainp", "ainn", "t3", "t5", "t7", "t9", "t11", "t13"]
+
+# A decision against more overdrive than the flash threshold row allows means that the time
+# step skipped the comparator's regeneration
+OVERDRIVE_BOUND = 0.040
+
+
+class DecisionError(spice.SimulationError):
+    pass
+
+
+def flash_contradictions(strobe, decisions, bound=OVERDRIVE_BOUND):
+    """Flash comparators whose decision contradicts more than bound of overdrive at the strobe.
+
+    strobe holds the node voltages at the strobe's rise, decisions each comparator's output bit.
+    Returns (comparator number, overdrive in volts, decision) for each contradiction.
+    """
+    missing = [node for node in STROBE_NODES if node not in strobe]
+    missing += [node for node in FLASH if node not in decisions]
+    if missing:
+        raise spice.SimulationError(f"no value at the strobe for {', '.join(missing)}")
+    wrong = []
+    for number, (node, (refp, refn)) in enumerate(zip(FLASH, FLASH_TAPS), start=1):
+        if decisions[node] not in (0, 1):
+            raise spice.SimulationError(f"{node} decision {decisions[node]} is not 0 or 1")
+        overdrive = (strobe["ainp"] - strobe["ainn"]) - (strobe[refp] - strobe[refn])
+        if (overdrive > bound and decisions[node] == 0) or (overdrive < -bound and decisions[node] == 1):
+            wrong.append((number, overdrive, decisions[node]))
+    return wrong
 
 
 def trim_netlist(offset_volts=INJECTED_OFFSET, vr2_share=INJECTED_VR2):
@@ -80,7 +111,7 @@ def bits(name, value, width):
     return [level(f"{name}{bit}", "{vdd}" if value >> bit & 1 else 0) for bit in reversed(range(width))]
 
 
-def conversion_deck(header, cells, top, volts, offset_code, ref_code, test, select, solver=SOLVER):
+def conversion_deck(header, cells, top, volts, offset_code, ref_code, test, select, solver=SOLVER, vdd=1.8):
     """One conversion from the reset state. select: 0 input, 1 mid tap, 2 gain taps."""
     options, xtrtol = SOLVERS[solver]
     cal_sel = {0: 3, 1: 1, 2: 2}[select]
@@ -126,9 +157,12 @@ def conversion_deck(header, cells, top, volts, offset_code, ref_code, test, sele
         "",
         f".options {options}",
         ".save " + " ".join(f"v({pin})" for pin in PINS) + " " + " ".join(f"v(xdut.{node})" for node in FLASH),
+        ".save " + " ".join(f"v(xdut.{node})" for node in STROBE_NODES + ["fclk"]),
         ".save i(VREFP) i(VREFN)",
         *(f".meas tran {pin} find v({pin}) at={probe:g}" for pin in PINS),
         *(f".meas tran {node} find v(xdut.{node}) at={flash_at:g}" for node in FLASH),
+        "* Flash inputs and taps as the strobe rises",
+        *(f".meas tran strobe_{node} find v(xdut.{node}) when v(xdut.fclk)={vdd / 2:g} rise=1" for node in STROBE_NODES),
         f".meas tran iref_p avg i(VREFP) from={FIRST_EDGE:g} to={probe:g}",
         f".meas tran iref_n avg i(VREFN) from={FIRST_EDGE:g} to={probe:g}",
         "* The analysis runs in the control block, which quits, so batch mode runs it once",
@@ -167,9 +201,19 @@ class Bench:
         link = folder / "controller.vvp"
         if not link.exists():
             link.symlink_to(self.vvp)
-        deck = conversion_deck(self.header, self.cells, self.top, volts, offset_code, ref_code, test, select, solver)
-        values = spice.run(deck, folder, PINS + FLASH + ["iref_p", "iref_n"])
+        deck = conversion_deck(self.header, self.cells, self.top, volts, offset_code, ref_code, test, select, solver,
+                               self.vdd)
+        strobe_names = [f"strobe_{node}" for node in STROBE_NODES]
+        values = spice.run(deck, folder, PINS + FLASH + strobe_names + ["iref_p", "iref_n"])
         logic = {key: int(value > self.vdd / 2) for key, value in values.items() if key in PINS + FLASH}
+
+        # Fail a conversion whose flash decision contradicts its overdrive
+        strobe = {node: values[f"strobe_{node}"] for node in STROBE_NODES}
+        wrong = flash_contradictions(strobe, logic)
+        if wrong:
+            told = ", ".join(f"comparator {number} decided {decision} against {overdrive * 1e3:+.1f} mV"
+                             for number, overdrive, decision in wrong)
+            raise DecisionError(f"{name}: flash decision contradicts its overdrive at the strobe ({told})")
         code = sum(logic[f"code{bit}"] << bit for bit in range(10))
         fine = sum(logic[f"fine{bit}"] << bit for bit in range(3)) if test else None
         result = {
@@ -261,7 +305,11 @@ def main(arguments):
                   float(os.environ["SIGNOFF_VDD"]), sign * INJECTED_OFFSET, sign * INJECTED_VR2)
     print(f"trim at {os.environ.get('SIGNOFF_CORNER', 'no corner')}, injected {sign * INJECTED_OFFSET * 1e3:+g} mV"
           f" and {sign * INJECTED_VR2 * 100:+g}%", flush=True)
-    figures = trim(bench)
+    try:
+        figures = trim(bench)
+    except spice.SimulationError as error:
+        print(f"trim: {error}", flush=True)
+        return 1
     if figures is None:
         return 1
     for name, value in figures.items():

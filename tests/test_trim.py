@@ -59,6 +59,7 @@ def test_deck_runs_once_and_reads_the_published_code():
     assert ".options klu method=gear reltol=1e-3" in deck
     assert "set xtrtol=3" in deck
     assert "tran 10n 9.15e-06" in deck
+    assert "chgtol" not in deck
     assert ".meas tran code9 find v(code9) at=9.1e-06" in deck
     assert "Vcal_sel1 cal_sel1 0 pwl(0 0 2e-09 0 3e-09 {vdd})" in deck
     assert "Vcal_sel0 cal_sel0 0 0" not in deck
@@ -68,3 +69,69 @@ def test_reference_solver_is_tighter_and_plain():
     deck = trim.conversion_deck("header.spice", "cells.spice", "top.spice", 0.0, 32, 32, True, 1, "reference")
     assert ".options klu method=gear reltol=1e-4" in deck
     assert "xtrtol" not in deck
+
+
+def strobe_at(ain, taps_low=(0.65, 0.75, 0.85, 0.95, 1.05, 1.15), vcm=0.9):
+    """Node voltages at the strobe for a differential input ain and the main ladder taps T3 to T13."""
+    strobe = {"ainp": vcm + ain / 2, "ainn": vcm - ain / 2}
+    strobe.update(dict(zip(["t3", "t5", "t7", "t9", "t11", "t13"], taps_low)))
+    return strobe
+
+
+def decisions_for(ain):
+    return {node: int(ain > threshold) for node, threshold in zip(trim.FLASH, [-0.5, -0.3, -0.1, 0.1, 0.3, 0.5])}
+
+
+def test_right_decisions_pass():
+    print("checking the flash decisions of -0.62 V and +0.45 V")
+    for ain in (-0.62, 0.45, 0.0):
+        assert trim.flash_contradictions(strobe_at(ain), decisions_for(ain)) == []
+
+
+def test_skipped_regeneration_is_caught():
+    # The slow case: -0.622 V against the -0.5 V taps, and the first comparator resolved high
+    decisions = decisions_for(-0.622)
+    decisions["q1"] = 1
+    wrong = trim.flash_contradictions(strobe_at(-0.622), decisions)
+    assert len(wrong) == 1
+    number, overdrive, decision = wrong[0]
+    assert (number, decision) == (1, 1)
+    assert overdrive == pytest.approx(-0.122)
+
+
+def test_wrong_low_decision_is_caught_with_its_sign():
+    decisions = decisions_for(0.6)
+    decisions["q6"] = 0
+    assert [(number, round(overdrive, 3)) for number, overdrive, _ in
+            trim.flash_contradictions(strobe_at(0.6), decisions)] == [(6, 0.1)]
+
+
+def test_decision_near_threshold_is_not_judged():
+    # 30 mV of overdrive is inside the comparator's allowed error, either way it goes
+    decisions = decisions_for(0.13)
+    decisions["q4"] = 0
+    assert trim.flash_contradictions(strobe_at(0.13), decisions) == []
+    decisions = decisions_for(0.07)
+    decisions["q4"] = 1
+    assert trim.flash_contradictions(strobe_at(0.07), decisions) == []
+
+
+def test_missing_strobe_value_fails():
+    strobe = strobe_at(0.2)
+    del strobe["t9"]
+    with pytest.raises(spice.SimulationError):
+        trim.flash_contradictions(strobe, decisions_for(0.2))
+
+
+def test_garbled_decision_fails():
+    decisions = decisions_for(0.2)
+    decisions["q2"] = 0.5
+    with pytest.raises(spice.SimulationError):
+        trim.flash_contradictions(strobe_at(0.2), decisions)
+
+
+def test_deck_measures_the_flash_at_the_strobe():
+    deck = trim.conversion_deck("header.spice", "cells.spice", "top.spice", -0.6, 32, 32, False, 0, vdd=1.7)
+    assert ".meas tran strobe_t3 find v(xdut.t3) when v(xdut.fclk)=0.85 rise=1" in deck
+    assert ".meas tran strobe_ainn find v(xdut.ainn) when v(xdut.fclk)=0.85 rise=1" in deck
+    assert "chgtol" not in deck
