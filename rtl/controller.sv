@@ -42,6 +42,13 @@ module controller (
     logic [3:0] cycle;
     logic       stop_n;
 
+    logic       frozen, final_read, holding;
+    logic       cal_held;
+    logic [1:0] cal_sel_held;
+    logic [5:0] offset_loaded, ref_loaded, offset_held, ref_held;
+    logic       cal_in_use;
+    logic [1:0] cal_sel_in_use;
+
     logic signed [2:0] df;
     logic signed [1:0] d1, d2, d3, d4, d5, d6, d7, d8, d9, d10;
     logic              bit_normal, bit_test;
@@ -50,17 +57,20 @@ module controller (
     logic       busy_next;
     logic [3:0] cycle_next;
     logic       test_next;
+    logic       launch;
 
     always_comb begin
         busy_next  = busy;
         cycle_next = cycle;
         test_next  = test;
+        launch     = 1'b0;
         if (busy && cycle != 4'd9) begin
             cycle_next = cycle + 4'd1;
         end else if (start) begin
             busy_next  = 1'b1;
             cycle_next = 4'd0;
             test_next  = cal;
+            launch     = 1'b1;
         end else begin
             busy_next  = 1'b0;
         end
@@ -108,6 +118,7 @@ module controller (
             ra_amp1    <= 1'b0;
             rb_smp1    <= 1'b0;
             run_p      <= 1'b0;
+            frozen     <= 1'b0;
             df         <= '0;
             d2   <= '0;
             d4   <= '0;
@@ -127,6 +138,7 @@ module controller (
             ra_amp1 <= in_cycles(busy_next, cycle_next, 4'd1, test_next ? 4'd5 : 4'd4);
             rb_smp1 <= in_cycles(busy_next, cycle_next, 4'd1, test_next ? 4'd5 : 4'd3);
             run_p   <= in_cycles(busy_next, cycle_next, 4'd1, test_next ? 4'd6 : 4'd5);
+            frozen  <= in_cycles(busy_next, cycle_next, 4'd0, test_next ? 4'd6 : 4'd4);
 
             // Each decision is read at the second edge after it, when its latch has held for a whole phase
             if (busy_next) begin
@@ -161,6 +173,7 @@ module controller (
             ra_smpr2 <= 1'b0;
             rb_amp2  <= 1'b0;
             stop_n   <= 1'b0;
+            final_read <= 1'b0;
             d1 <= '0;
             d3 <= '0;
             d5 <= '0;
@@ -172,6 +185,7 @@ module controller (
             ra_smpr2 <= in_cycles(busy, cycle, 4'd1, test ? 4'd4 : 4'd3);
             rb_amp2  <= in_cycles(busy, cycle, 4'd1, test ? 4'd5 : 4'd3);
             stop_n   <= busy && cycle == (test ? 4'd6 : 4'd5);
+            final_read <= busy && test && cycle == 4'd6;
             if (busy) begin
                 case (cycle)
                     4'd1: d1 <= rsd_digit(rsd_hi, rsd_lo);
@@ -189,23 +203,48 @@ module controller (
     // The RSD amplifier runs from c1 P1 until half a cycle after its last phase
     assign amp_r = run_p && !stop_n;
 
-    // Load trim codes from the pins in any mode
+    // Capture trim codes from the pins in any mode
     always_ff @(posedge trim_load or negedge reset_n) begin
         if (!reset_n) begin
-            offset_x <= '0;
-            ref_x    <= '0;
+            offset_loaded <= '0;
+            ref_loaded    <= '0;
         end else begin
-            offset_x <= trim_offset ^ 6'd32;
-            ref_x    <= trim_ref ^ 6'd32;
+            offset_loaded <= trim_offset ^ 6'd32;
+            ref_loaded    <= trim_ref ^ 6'd32;
         end
     end
 
-    // Select the converter input
-    assign sel_in_n = cal && cal_sel != 2'd3;
-    assign sel_mid  = cal && (cal_sel == 2'd0 || cal_sel == 2'd1);
-    assign sel_gain = cal && cal_sel == 2'd2;
+    // Hold the settings from the launch edge until the last decision is read
+    // on the rising edge into c5 (normal) or the falling edge in c6 (test).
+    // TRIM_LOAD must keep clear of the launch edge, where its codes cross into the CLK domain.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            cal_held     <= 1'b0;
+            cal_sel_held <= '0;
+            offset_held  <= '0;
+            ref_held     <= '0;
+        end else if (launch) begin
+            cal_held     <= cal;
+            cal_sel_held <= cal_sel;
+            offset_held  <= offset_loaded;
+            ref_held     <= ref_loaded;
+        end
+    end
 
-    // The automatic trim search is not built yet
+    assign holding = frozen && !final_read;
+
+    // Pass pin changes through at once outside that window
+    assign offset_x       = holding ? offset_held : offset_loaded;
+    assign ref_x          = holding ? ref_held : ref_loaded;
+    assign cal_in_use     = holding ? cal_held : cal && reset_n;
+    assign cal_sel_in_use = holding ? cal_sel_held : cal_sel;
+
+    // Select the converter input
+    assign sel_in_n = cal_in_use && cal_sel_in_use != 2'd3;
+    assign sel_mid  = cal_in_use && (cal_sel_in_use == 2'd0 || cal_sel_in_use == 2'd1);
+    assign sel_gain = cal_in_use && cal_sel_in_use == 2'd2;
+
+    // The automatic trim search is not built yet, so CAL_SEL 0 holds the mid tap where it starts
     assign cal_done = 1'b0;
 
 endmodule
