@@ -45,7 +45,6 @@ module controller_tb;
     int  half = 12;
     time launch_time = 0;
     time window_end = 0;
-    time sample_time = 0;
     time settings_changed_at = 0;
     logic [14:0] sampled_settings;
 
@@ -76,7 +75,6 @@ module controller_tb;
         int flash_digit, digit;
         real volts;
         if (half == 0) begin
-            sample_time = $time;
             sampled_settings = settings();
             case ({sel_in_n, sel_mid, sel_gain})
                 3'b000: volts = input_volts;
@@ -397,12 +395,12 @@ module controller_tb;
                 if (first_new == 0) begin
                     first_new = count;
                     checks++;
-                    if (sample_time - settings_changed_at < 2000) begin
+                    if (launch_time - settings_changed_at < 2000) begin
                         failures++;
-                        $display("FAIL continuous: the taps settled %0t before the sample", sample_time - settings_changed_at);
+                        $display("FAIL continuous: the taps settled %0t before the launch", launch_time - settings_changed_at);
                     end
-                    $display("controller_tb: %0t from the change to the sample of the first conversion with it",
-                             sample_time - settings_changed_at);
+                    $display("controller_tb: %0t from the change to the launch of the first conversion with it",
+                             launch_time - settings_changed_at);
                 end
             end else if (first_new != 0) begin
                 failures++;

@@ -216,7 +216,9 @@ module controller (
 
     // Hold the settings from the launch edge until the last decision is read
     // on the rising edge into c5 (normal) or the falling edge in c6 (test).
-    // TRIM_LOAD must keep clear of the launch edge, where its codes cross into the CLK domain.
+    // The launch edge takes the pins and the TRIM_LOAD codes without a synchroniser. A change
+    // close enough to upset it falls within the 2 us that the taps need, so only a conversion
+    // that must be discarded anyway can read a mixed value, and the next one reads the pins again.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             cal_held     <= 1'b0;
@@ -233,7 +235,7 @@ module controller (
 
     assign holding = frozen && !final_read;
 
-    // Pass pin changes through at once outside that window
+    // Pass changes through at once outside that window, and select the input in reset
     assign offset_x       = holding ? offset_held : offset_loaded;
     assign ref_x          = holding ? ref_held : ref_loaded;
     assign cal_in_use     = holding ? cal_held : cal && reset_n;

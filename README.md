@@ -109,16 +109,16 @@ make test
 | VINP, VINN | input | differential input, common mode 0.9 V, full scale plus and minus 0.8 V |
 | VREFP, VREFN | input | 1.3 V and 0.5 V, at most 1 ohm with 100 nF at the pins |
 | CLK | input | 1 MHz, a conversion takes 10 cycles |
-| RESET_N | input | asynchronous reset, low active |
+| RESET_N | input | asynchronous reset, low active, restores both trim codes to 32 and drops a TRIM_LOAD still waiting for its conversion to end |
 | START | input | converts continuously while high |
-| CAL | input | test mode: three more RSD cycles and FINE[2:0] |
-| CAL_SEL[1:0] | input | with CAL high: 0 and 1 the mid tap T8/T8, 2 the taps T14/T2, 3 the input |
+| CAL | input | test mode: three more RSD cycles and FINE[2:0]. CAL low selects the input |
+| CAL_SEL[1:0] | input | with CAL high: 0 the controller's own trim search (the mid tap T8/T8, where it starts, until the search is built), 1 the mid tap T8/T8, 2 the taps T14/T2, 3 the input, each converting in test mode |
 | TRIM_OFFSET[5:0], TRIM_REF[5:0] | input | trim codes, mid-scale 32 |
-| TRIM_LOAD | input | rising edge writes the trim codes, with CAL low or high |
+| TRIM_LOAD | input | rising edge captures TRIM_OFFSET and TRIM_REF, with CAL low or high. The codes take effect as described in the trim procedure |
 | CODE[9:0] | output | corrected code, published one cycle after the last decision |
 | FINE[2:0] | output | eighths of an LSB below CODE in test mode |
 | DONE | output | high for one cycle when a new code is published |
-| CAL_DONE | output | end of the automatic trim search, held low until that search is built |
+| CAL_DONE | output | end of the controller's own trim search (CAL_SEL 0), held low until that search is built |
 | TRIM_OFFSET_Q[5:0], TRIM_REF_Q[5:0] | output | trim codes in use, for the microcontroller to store |
 
 ## Layout
@@ -155,7 +155,11 @@ The trim runs in test mode (CAL high), one conversion per search step, with no a
 2. Set CAL_SEL to 2 so that the inputs read T14/T2 (+0.6 V). Search TRIM_REF the same way so that x(T14/T2) - x(T8) reaches 384. A higher code raises VR2 and lowers the span.
 3. Load each new code with a rising edge on TRIM_LOAD, and read the codes in use back on TRIM_OFFSET_Q and TRIM_REF_Q.
 
-Allow 2 us between a change of CAL_SEL and the start of the next conversion, or discard that conversion. The hold capacitors on the converter inputs pull the selected taps when the selection changes, and the taps recover through the main string with a time constant of about 145 ns at slow (`doc/failures/tap-settling.md`).
+While no conversion runs, a change of CAL or CAL_SEL and a new pair of codes from TRIM_LOAD take effect at once. A conversion holds its settings from the rising CLK edge that launches it until its last decision is read, which is the rising edge into c5 (5 us after the launch) in normal mode and the falling edge in c6 (6.5 us after it) in test mode. A change given in that window waits for that edge, so no conversion ever sees two settings. A TRIM_LOAD edge in the window is not lost, because the codes on the pins at the edge are kept and applied at the last decision. After the last decision, changes take effect at once again.
+
+In continuous conversion (START held high), a change given while a conversion holds its settings first reaches the DONE of the following conversion, which is the second DONE after the change. That conversion is launched 5 us (normal) or 3.5 us (test) after the change took effect.
+
+Allow 2 us between the moment a new selection takes effect and the launch edge of a conversion that must read the new taps, or discard that conversion. The hold capacitors on the converter inputs pull the selected taps when the selection changes, and the taps recover through the main string with a time constant of about 145 ns at slow (`doc/failures/tap-settling.md`). The trim bench sets its pins in reset and just after it, while no conversion runs, about 2 us before its first clock edge.
 
 The trim bench (`python3 -m kunpipe.trim`, the bench `trim` of `signoff/kunpipe.toml`) runs this procedure on the transistor-level converter with 20 mV injected at the input_mux outputs and Ref2's output raised by 3%. It takes two search decisions a round from parallel conversions of every code that those decisions can need, which finds the same codes as the one-step search, and then converts the 8 inputs, both ends of full scale and the mid tap in parallel. `make opposite` runs the same procedure with -20 mV and -3% injected, outside CI.
 
