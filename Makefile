@@ -6,7 +6,7 @@ RTL := rtl/controller.sv rtl/controller_cosim.sv
 LAYOUT := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps test logic layout array-ratios signoff crossings convergence opposite clean
+.PHONY: all deps test logic layout array-ratios signoff crossings convergence opposite convert clean
 
 all: build/rtl/controller.vvp $(LAYOUT)
 
@@ -55,6 +55,11 @@ convergence: all
 
 opposite: all
 	signoff sim records/kunpipe.toml opposite --corner tt,slow,fast --out build/signoff/opposite
+
+# One conversion at typical, for example make convert VIN=0.23
+VIN ?= 0.23
+convert: all
+	signoff sim records/kunpipe.toml convert --corner tt --at vin=$(VIN) --out build/signoff/convert
 
 clean:
 	rm -rf build

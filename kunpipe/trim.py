@@ -295,7 +295,28 @@ def trim(bench):
     return figures
 
 
+def convert_once(volts):
+    """One normal conversion of the converter as built, at mid-scale trim codes and with no injected error."""
+    bench = Bench(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                  float(os.environ["SIGNOFF_VDD"]), 0.0, 0.0)
+    print(f"converting {volts:+.4f} V at {os.environ.get('SIGNOFF_CORNER', 'no corner')}, trim codes 32 and 32",
+          flush=True)
+    try:
+        result = bench.convert(volts, 32, 32, False, 0, "convert")
+    except spice.SimulationError as error:
+        print(f"convert: {error}", flush=True)
+        return 1
+    print(f"code = {result['code']}")
+    print(f"ideal_code = {correction.ideal_code(volts)}")
+    print(f"flash_digit = {result['flash_digit']}")
+    return 0
+
+
 def main(arguments):
+    # One conversion for a first look, with its input from --at vin=VOLTS
+    if arguments == ["--convert"]:
+        return convert_once(float(os.environ["SIGNOFF_VIN"]))
+
     # The opposite injection is a record outside CI, which the bench runs with --opposite
     sign = -1 if arguments == ["--opposite"] else 1
     if arguments not in ([], ["--opposite"]):
