@@ -121,9 +121,10 @@ Second review
      - No mismatch run measures the capacitor ratios that set DNL, so the model would run on a
        budgeted sigma.
      - misses dnl_yield at yield
-     - Not built yet: a seeded deck of DAC steps and unit ratios, half units included, feeding the
-       model.
-     - Listed in ``signoff/pending``.
+     - ``benches/cap_ratio.sp`` draws the front and RSD arrays' unit, half-unit and offset-step
+       ratios, coupling included, from seeded mismatch samples. The model that takes its sigmas
+       is not built yet.
+     - ``unit_ratio_spread`` over 200 samples; ``dnl_yield`` (model, listed in ``signoff/pending``).
    * - S4
      - Trim codes could not be read out, and nothing chose the tap pair from the pins.
      - blocks production trim
@@ -178,11 +179,11 @@ the trim bench's decks where a figure was needed.
      - The time step alone could move a trim reading by most of an LSB, and no run showed the
        settings converged.
      - figures of unknown accuracy
-     - The convergence run compares the bench's setting with gear at reltol=1e-4 on the mid tap,
-       T14/T2 and one input. Trap with ``xtrtol=5`` moved one reading by 34 LSB at typical and is
-       not used; the decks run gear with ``xtrtol=3`` and ``chgtol=3e-14``, which read the
-       reference's x in all three cases at tt and slow (``chgtol=1e-13`` moved one by 0.5 LSB at slow).
-     - ``make convergence``, recorded in the README.
+     - The convergence run compares the bench's setting with gear at reltol=1e-4. Trap with
+       ``xtrtol=5`` moved one reading by 34 LSB at typical and is not used. ``chgtol=3e-14`` read
+       the reference's x in the first run's three cases but stepped over a flash regeneration at
+       slow in a case that run did not contain (R34), so the decks keep the default chgtol.
+     - ``make convergence``, recorded in ``doc/simulation.md``.
    * - R18
      - A decision strobed inside the window reached the DAC of the set still amplifying.
      - blocks code_error

@@ -1,0 +1,80 @@
+# Simulation time and solver settings
+
+Every whole-converter run starts ngspice with the kit's init (`set ngbehavior=hsa`, `set ng_nomodcheck`) written into its own folder and asks for KLU. With the init, a whole-converter deck expands in about 5 to 10 s instead of 44 to 86 s (`doc/failures/expansion-time.md`). The conversions of the trim bench run gear with `xtrtol=3`, reltol=1e-3 and ngspice's default chgtol, one thread each. The d_cosim controller makes ngspice force trtol to 1, and `xtrtol` overrides that.
+
+A faster setting is used only after the convergence run shows that it moves no reading by more than 1/8 LSB from a reference of gear at reltol=1e-4 and trtol 1. The flash decision check of the trim bench stands behind every setting: a conversion fails with its own message when a flash comparator decides against more than 40 mV of overdrive at its strobe, which is what a time step that skips a regeneration does (`doc/failures/chgtol-skipped-regeneration.md`).
+
+## Convergence run
+
+`make convergence` runs the bench `convergence` of `records/kunpipe.toml` at slow and fast. It converts one input in each of the seven flash segments in test mode, with the trim bench's 20 mV and 3% injected and trim codes 32 and 32, once with the reference setting and once with the bench's own, and prints each shift and the largest. The two trim readings are among the cases (the mid tap, and T14/T2 at +0.6 V), and the lowest input puts 120 mV of overdrive on the -0.5 V comparator, close to the case that `chgtol=3e-14` got wrong.
+
+The run on commit e6578ca (`signoff sim records/kunpipe.toml convergence --corner slow,fast`, fc_ota and front_array extracted, every other block on its schematic, the controller as it was before the conversion-boundary rule) gave:
+
+| Case | Flash digit | x, slow reference | x, slow bench | x, fast reference | x, fast bench |
+|---|---|---|---|---|---|
+| -0.64 V (-0.62 V with the injection) | -3 | 127.3125 | 127.3125 | 127.9375 | 127.9375 |
+| -0.40 V | -2 | 276.3125 | 276.3125 | 276.6875 | 276.6875 |
+| -0.20 V | -1 | 400.5625 | 400.5625 | 400.6875 | 400.6875 |
+| mid tap T8/T8 | 0 | 524.6875 | 524.6875 | 524.6875 | 524.6875 |
+| +0.20 V | 1 | 648.9375 | 648.9375 | 648.6875 | 648.6875 |
+| +0.40 V | 2 | 773.1875 | 773.1875 | 772.6875 | 772.6875 |
+| T14/T2 (+0.6 V) | 3 | 897.3125 | 897.3125 | 896.6875 | 896.6875 |
+
+The bench's setting read the reference's x in all 14 cases, so the largest shift is 0 at both corners, and no conversion failed the flash decision check. The reference took 69,533 to 72,785 iterations a conversion at slow and 60,568 to 64,017 at fast, the bench's setting 29,744 to 30,666 and 26,218 to 27,110. With nine to eleven runs sharing the 8 cores, one of the bench's conversions took 389 to 548 s of wall time and one reference 867 to 1111 s.
+
+## Where a conversion's time goes
+
+ngspice's `rusage all` on the first 1.2 us of a normal conversion after the 2 us lead (tt, -0.6 V, commit 8483e8c, about ten runs sharing the 8 cores, so the times are wall-clock and only their shares hold):
+
+| Part | Share of the transient |
+|---|---|
+| Device load | 76% |
+| Matrix factor | 9% |
+| Truncation error | 3% |
+| Matrix solve | 3% |
+
+That stretch took 1329 time points, 279 of them rejected, and 6163 iterations, so about 4.6 iterations a point. The load is spent on about 1,380 transistors, more than half of them in the kit's logic cells, and only fewer iterations or a cheaper load can shorten it. `.options bypass=1`, which skips the load of devices whose terminals did not move, cut one conversion's CPU by 24% at tt but moved x by 0.25 LSB at slow, so it is not used.
+
+Gear with `xtrtol=5` was run on the same 7 cases at fast only, against the same references, from a copy of the tree of commit e6578ca with that setting in place of the bench's. It took 23,115 to 24,299 iterations a conversion, about 10% fewer than `xtrtol=3`, and read -0.64 V 1/8 LSB low (127.8125) with the other six cases equal. That saving is too small to be worth a setting at the edge of the bar, so the slow half of that run was stopped and `xtrtol=5` is not used.
+
+## Run times
+
+RUN_TIMES
+
+## Earlier convergence runs
+
+The first convergence run (`make convergence`, typical, schematic, commit 4e66aec) converted the mid tap, T14/T2 and +0.44 V in test mode, with about 20 runs sharing the cores:
+
+| Setting | x, mid tap | x, T14/T2 | x, +0.44 V | Largest shift | CPU for one conversion |
+|---|---|---|---|---|---|
+| reference: gear, reltol=1e-4 | 524.6875 | 896.3125 | 797.9375 | | 1662 to 1716 s |
+| gear, reltol=1e-3 (trtol 1) | 524.6875 | 896.3125 | 797.9375 | 0 | 964 to 982 s |
+| trap, reltol=1e-3, xtrtol=5 | 524.8125 | 893.9375 | 832.0625 | 34.1 LSB | 368 to 415 s |
+
+Trap with `xtrtol=5` stepped over the start of a comparator's regeneration and gave +0.44 V a flash digit of 3 in place of 2, so it is not used. Gear with `xtrtol=3` matched the reference on the same three cases at typical and to 1/8 LSB at slow (commit 584957e).
+
+A later run on the circuit of commit 23c3053 tried a looser charge tolerance:
+
+| Setting | Corner | x, mid tap | x, T14/T2 | x, +0.44 V | Largest shift |
+|---|---|---|---|---|---|
+| reference: gear, reltol=1e-4 | tt | 524.6875 | 897.1875 | 797.9375 | |
+| gear, `xtrtol=3`, `chgtol=1e-13` | tt | 524.8125 | 897.1875 | 797.9375 | 1/8 LSB |
+| gear, `xtrtol=3`, `chgtol=3e-14` | tt | 524.6875 | 897.1875 | 797.9375 | 0 |
+| reference: gear, reltol=1e-4 | slow | 524.6875 | 897.3125 | 798.0625 | |
+| gear, `xtrtol=3`, `chgtol=1e-13` | slow | 524.6875 | 897.5625 | 798.5625 | 0.5 LSB |
+| gear, `xtrtol=3`, `chgtol=3e-14` | slow | 524.6875 | 897.3125 | 798.0625 | 0 |
+| gear, `xtrtol=3` | slow | 524.6875 | 897.3125 | 798.0625 | 0 |
+
+`chgtol=3e-14` passed those three cases and was used, but a conversion of about -0.6 V at slow that they did not contain came out 7 LSB high with it, because gear stepped over the -0.5 V flash comparator's regeneration (`doc/failures/chgtol-skipped-regeneration.md`). Neither looser tolerance is used now. In a copy of the `rsd_threshold` deck at tt, `chgtol=1e-13` moved one threshold from 18.75 to 106.25 mV, so the threshold decks keep the default too.
+
+## Opposite-sign trim
+
+`make opposite` runs the trim bench with -20 mV and -3% injected (the bench `opposite` of `records/kunpipe.toml`, every block on its schematic), outside CI. It gave:
+
+| Corner | Run | Offset code | Ref2 code | Flash digit at T14/T2 | Offset after trim | Gain error after trim | Largest code error |
+|---|---|---|---|---|---|---|---|
+| tt | commit a4d1807 | 51 | 51 | 3 in every conversion | 0.19 LSB | 0.13 LSB | 1 LSB |
+| slow | commit 27b699f | 51 | 51 | 3 in every conversion | 0.31 LSB | 0.27 LSB | 1 LSB |
+| fast | commit 27b699f | 51 | 50 | 3 in every conversion | 0.31 LSB | 0.13 LSB | 1 LSB |
+
+Those runs used gear with `xtrtol=3` and the default chgtol, as the bench does now, on the circuits of their commits, before the threshold fixes and the controller's conversion-boundary rule. They have not been repeated since.
