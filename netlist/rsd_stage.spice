@@ -43,13 +43,14 @@ XARRAY FOUTP FOUTN OUTP OUTN SUMP SUMN VR2 VREFN VTR
 XOTA SUMN SUMP OUTP OUTN VCM IBR AMP_R VDDA VSSA fc_ota
 
 * Comparators read the front residue until c1 P1 begins, then the own output
-* Wide switches from the own output: behind tgate, the strobe's kick shrank the comparators' input
-* difference by up to 0.14 V. Wide switches from the front output too slowed the front's settling.
+* Behind tgate, the strobe's kick shrank the comparators' input difference by up to 0.14 V, so
+* the own-output pair is wide. The front pair, which D1 reads, conducts from the start of c0 P2
+* and is medium: tgate_wide there slowed the front's settling past its row.
 XIP1 P1 VSSD VSSD VDDD VDDD P1B sky130_fd_sc_hd__inv_1
 XGSF C0N P1B VSSD VSSD VDDD VDDD SRCF sky130_fd_sc_hd__and2_1
 XISF SRCF VSSD VSSD VDDD VDDD SRCR sky130_fd_sc_hd__inv_1
-XSCFP FOUTP CINP SRCF SRCR VDDA VSSA tgate
-XSCFN FOUTN CINN SRCF SRCR VDDA VSSA tgate
+XSCFP FOUTP CINP SRCF SRCR VDDA VSSA tgate_medium
+XSCFN FOUTN CINN SRCF SRCR VDDA VSSA tgate_medium
 XSCRP OUTP CINP SRCR SRCF VDDA VSSA tgate_wide
 XSCRN OUTN CINN SRCR SRCF VDDA VSSA tgate_wide
 
