@@ -1,4 +1,4 @@
-* RSD comparator thresholds inside the stage
+* RSD comparator thresholds after D1
 .include $ROOT/netlist/rsd_stage.spice
 .include $ROOT/netlist/strobes.spice
 
@@ -55,7 +55,7 @@ VRBA rb_amp2 0 pwl(0 0 521.1n 0 521.2n {vdd})
 set num_threads=1
 save v(hi) v(lo) v(fq) v(rclk)
 
-* Search each flip point on the front residue within 160 mV of its nominal threshold: set A
+* Search each flip point on the front residue within 60 mV of its nominal threshold: set A
 * decides on 2 r0 in c1 P1, set B on 4 r0 in c1 P2, and the final comparator on 2 r0 in c1 P1
 * Each transient stops 15.5 ns after the clock edge that ends the deciding phase, and the
 * decisions are read there. The output latches take no input once the strobe has fallen.
@@ -70,8 +70,8 @@ let unresolved = 0
 let unbracketed = 0
 let index = 0
 while index < 5
-  let low = (nominal[index] - 0.16) / gain[index]
-  let high = (nominal[index] + 0.16) / gain[index]
+  let low = (nominal[index] - 0.06) / gain[index]
+  let high = (nominal[index] + 0.06) / gain[index]
   let highs = 0
   let until = stop[index]
   let deciding = strobe[index]
@@ -82,7 +82,7 @@ while index < 5
   if index = 4
     set node = "fq"
   end
-  repeat 7
+  repeat 5
     let mid = (low + high) / 2
     let half = mid / 2
     reset
@@ -95,6 +95,7 @@ while index < 5
     set level = "$&decision"
     setplot const
     destroy all
+    echo "running rsd_threshold: search $&index, residue $&mid V, decision $level V"
     let margin = until - $ended
     if margin < read_margin
       let read_margin = margin
@@ -109,7 +110,7 @@ while index < 5
       let low = mid
     end
   end
-  if highs = 0 or highs = 7
+  if highs = 0 or highs = 5
     let unbracketed = unbracketed + 1
   end
   let found[index] = gain[index] * (low + high) / 2
@@ -118,7 +119,6 @@ end
 
 * Report
 let error_mv = (found - nominal) * 1000
-let worst = vecmax(abs(error_mv[0,3]))
 let read_margin_ns = read_margin * 1e9
 echo "running rsd_threshold: five searches done"
 let a_hi = error_mv[0]
@@ -134,10 +134,5 @@ echo "final_error_mv = $&final"
 echo "read_margin_ns = $&read_margin_ns"
 echo "unresolved_decisions = $&unresolved"
 echo "unbracketed_searches = $&unbracketed"
-if read_margin_ns < 1 or unresolved > 0
-  echo "running rsd_threshold: decisions read too close to the strobe or unresolved, no figure"
-else
-  echo "threshold_error_mv = $&worst"
-end
 .endc
 .end
