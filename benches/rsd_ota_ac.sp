@@ -70,11 +70,14 @@ echo "summing node $&vsum V, output common mode $&vout V"
 set opplot = $curplot
 
 * Gain across the swing
+* The output difference follows -vsetd. dc_gain_db is the least gain within 0.3 V of zero and
+* swing_gain_db the least out to 0.7 V, which the stage reaches after a D1 read 0.1 V wrong.
 alter @vprp[acmag] = 0.5
 alter @vprn[acmag] = 0.5
 alter @vprn[acphase] = 180
 let gainlow = 1e12
-foreach offset -0.3 0 0.3
+let gainwide = 1e12
+foreach offset -0.7 -0.3 0 0.3 0.7
   alter vsetd dc = $offset
   op
   let vod = v(outp) - v(outn)
@@ -84,7 +87,10 @@ foreach offset -0.3 0 0.3
   set gainvalue = $&gainhere
   setplot $opplot
   let gainnew = $gainvalue
-  if gainnew < gainlow
+  if gainnew < gainwide
+    let gainwide = gainnew
+  end
+  if abs($offset) < 0.5 and gainnew < gainlow
     let gainlow = gainnew
   end
   echo "gain $&gainnew"
@@ -92,6 +98,7 @@ foreach offset -0.3 0 0.3
 end
 alter vsetd dc = 0
 let dc_gain_db = 20*log10(gainlow)
+let swing_gain_db = 20*log10(gainwide)
 
 * Differential loop, voltage injection
 ac dec 20 10 1g
@@ -138,5 +145,6 @@ echo "cm_pm_deg = $&cm_pm_deg"
 * Figures
 setplot $opplot
 echo "dc_gain_db = $&dc_gain_db"
+echo "swing_gain_db = $&swing_gain_db"
 .endc
 .end
