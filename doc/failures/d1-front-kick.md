@@ -22,6 +22,14 @@ The front pair is now `tgate_medium`, four times `tgate`. It conducts from the f
 |---|---|---|---|---|
 | `tgate` (before) | +78.4 | -6.6 | +108.2 | 1.24 mV |
 | 8 times `tgate` | -7.1 | -45 | +0.3 | 1.64 mV |
-| 4 times `tgate` | +6 | -41 | +25 | see below |
+| 4 times `tgate` | +6 | -41 | +25 | 1.40 mV |
 
-The 4 times figures at tt and fast are the middle of the last bracket (within 4 and 7 mV), because those runs were stopped once their high search had bracketed the flip point. At 8 times the low searches gave +4.6 mV (tt), -2.6 mV (fast) and about +44 mV (slow). A stiffer front pair leaves the reference taps' kick alone at slow, so the error there stays near -40 mV at every width above 4. `tgate_wide` (16 times) had given 2.21 mV on `front_settle` at slow against its 2 mV row, so it was not tried again. The figures of the chosen width at every corner, with the c1 decisions, are those of `rsd_threshold` in the run that landed it.
+The 4 times figures at tt and fast are the middle of the last bracket (within 4 and 7 mV), because those runs were stopped once their high search had bracketed the flip point. At 8 times the low searches gave +4.6 mV (tt), -2.6 mV (fast) and about +44 mV (slow). A stiffer front pair leaves the reference taps' kick alone at slow, so the error there stays near -40 mV at every width above 4. `tgate_wide` (16 times) had given 2.21 mV on `front_settle` at slow against its 2 mV row, so it was not tried again. With the front pair at four times `tgate`, the `rsd_threshold` bench of this change (searches within 60 mV in steps of 3.75 mV) gave:
+
+| Corner | D1 high | D1 low | Set A | Set B | Worst | front_settle |
+|---|---|---|---|---|---|---|
+| tt | +7.9 | -10.3 | +5.6 / -5.6 | +5.6 / -5.6 | 10.3 | 0.24 mV |
+| slow | -40.9 | +42.0 | -31.9 / +31.9 | -31.9 / +31.9 | 42.0 | 1.40 mV |
+| fast | +19.0 | -17.6 | +13.1 / -13.1 | +13.1 / -13.1 | 19.0 | 0.08 mV |
+
+The row is met at every corner, and slow holds the least margin. Its error comes from the reference taps, not from the signal path, so a further fix there belongs to the taps or to the comparator.
