@@ -17,4 +17,4 @@ The transient is the largest part. In the D1 trial 22 of its 55 s go to factorin
 
 The bench is now a command, `python3 -m kunpipe.rsd_threshold`, which runs two decks one after the other and takes the worst RSD error over both. `benches/rsd_threshold_front.sp` holds the front MDAC and searches D1, and `benches/rsd_threshold.sp` keeps the stand-in for the later decisions, so those do not pay for the front's equations. The D1 deck drives the flash decisions as pins and leaves the six flash comparators out. Each search spans 60 mV on each side of its nominal threshold in 5 steps of 3.75 mV, where it spanned 160 mV in 7 steps of 2.5 mV. A flip point beyond 60 mV leaves its search unbracketed, and the bench then prints no threshold figure, so such a search fails the 50 mV row instead of passing it. The solver is unchanged (gear, `trtol=1`, default chgtol, Sparse).
 
-The bench of this change took 18.9 minutes of CPU at tt, 18.9 at slow and 19.3 at fast, and 20.4 to 21.0 minutes of wall time, with the three corners running together beside seven to eight other runs on the 8 cores (load average 10 to 11). About 8 of those minutes are the D1 deck's 10 trials. That is still above the 15 CPU-minutes planned for a threshold search. The bench's time-out is 40 minutes. Fewer steps would buy the rest only with a coarser threshold, so the next cut has to come from a cheaper D1 trial.
+The bench of this change took 18.9 minutes of CPU at tt, 18.9 at slow and 19.3 at fast, and 20.4 to 21.0 minutes of wall time, with the three corners running together beside seven to eight other runs on the 8 cores (load average 10 to 11). Run alone at tt beside one to five other runs (load average 2 to 6), it took 17.0 minutes of CPU and 17.1 of wall time, of which the D1 deck's 10 trials took about 6.5. Both are still above the 15 CPU-minutes planned for a threshold search. The bench's time-out is 40 minutes. Fewer steps would buy the rest only with a coarser threshold, so the next cut has to come from a cheaper D1 trial.
