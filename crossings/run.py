@@ -2,10 +2,14 @@
 
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 CONFIG = "crossings/kunpipe.toml"
 CROSSINGS = ["slow_low_rc", "fast_high_rc"]
+
+# Runs at once, each one ngspice process or one command bench
+WORKERS = 4
 BENCHES = [
     "ladder_taps",
     "mux_ron",
@@ -17,6 +21,8 @@ BENCHES = [
     "ref2_step",
     "ref2_settle",
     "startup",
+    "flash_threshold",
+    "rsd_threshold",
     "clock_overlap",
     "supply",
 ]
@@ -39,18 +45,21 @@ def main(names):
         return 2
 
     # Run each bench at both crossings
-    failed = []
-    for bench in names or BENCHES:
-        for crossing in CROSSINGS:
-            print(f"crossings: {bench} at {crossing}", flush=True)
-            code, figures, out = simulate(bench, crossing)
-            for line in figures:
-                print(f"  {line}", flush=True)
+    runs = [(bench, crossing) for bench in names or BENCHES for crossing in CROSSINGS]
+    print(f"crossings: {len(runs)} runs, {WORKERS} at once", flush=True)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = list(pool.map(lambda run: simulate(*run), runs))
 
-            # A run that printed no figures did not run, whatever its exit code
-            if code != 0 or not figures:
-                failed.append(f"{bench} at {crossing}")
-                print(f"  failed (exit {code}, {len(figures)} figure lines), see {out}/sim.log", flush=True)
+    failed = []
+    for (bench, crossing), (code, figures, out) in zip(runs, results):
+        print(f"crossings: {bench} at {crossing}", flush=True)
+        for line in figures:
+            print(f"  {line}", flush=True)
+
+        # A run that printed no figures did not run, whatever its exit code
+        if code != 0 or not figures:
+            failed.append(f"{bench} at {crossing}")
+            print(f"  failed (exit {code}, {len(figures)} figure lines), see {out}/sim.log", flush=True)
 
     # Summary
     if failed:

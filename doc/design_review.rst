@@ -210,3 +210,130 @@ the trim bench's decks where a figure was needed.
      - 4.5 pF on the flash inputs (``doc/failures/flash-kickback.md``) and 1.56 pF on each flash
        tap (``doc/failures/flash-threshold-fast.md``), so inputs and taps take like kicks.
      - ``flash_threshold`` at every corner; the opposite-sign trim (``make opposite``).
+
+Review of the corners and the drawn front MDAC
+----------------------------------------------
+
+A reading of the netlists, layout scripts, extractions and logs at the end of the corners work,
+with runs of the ``rsd_threshold`` deck extended to the first RSD decision, of trim-step decks
+with other solver options, and of a trim with injected errors and inputs other than the bench's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - The first RSD decision D1 reads the front residue through the narrow source switches in the
+       c0 P2 window, and ``rsd_threshold`` searched only the c1 decisions from a 200 ohm stand-in
+       for the front. Extended to D1 on that stand-in, the deck put D1's thresholds 88 mV (tt),
+       6 mV (slow) and 123 mV (fast) from plus and minus 0.2 V.
+     - misses the rsd_threshold row
+     - R22_FIX
+     - R22_COVER
+   * - R23
+     - The input selects followed CAL and CAL_SEL at once and TRIM_LOAD wrote the trim registers at
+       once, so a change 0.3 us into a conversion read taps 59 to 71 mV short, and a TRIM_LOAD in
+       c0 P2 changed offset DAC bits after the top plates opened.
+     - blocks the pin-driven trim
+     - The controller holds CAL, CAL_SEL and the loaded codes from the clock edge that launches a
+       conversion until its last decision is read, and passes changes through at once otherwise.
+       A change given in mid-conversion first reaches the second DONE after it in continuous
+       conversion.
+     - ``logic`` bench (changes in mid-conversion, while idle, in continuous conversion and
+       through reset); ``trim`` bench.
+   * - R24
+     - ``unit_ratio_spread`` read 0.040% over 30 samples, against about 0.057% from the kit's
+       coefficient with the routing coupling.
+     - figure doubtful
+     - The row runs 200 samples. At tt on the extracted array the six unit ratios read 0.050 to
+       0.057% and the twelve half units 0.061 to 0.068% (README, Results).
+     - ``unit_ratio_spread``; ``dnl_yield`` takes these sigmas once the model exists.
+   * - R25
+     - The OTA's layout script routes every net on a track in netlist order, and its differential
+       nets have unlike neighbours (up to 15 fF against 1 fF).
+     - degrades matching, breaks the layout rule
+     - Not built yet: routes by hand in mirrored pairs, a cross-coupled input pair and interleaved
+       CMFB capacitors.
+     - Listed in ``signoff/pending``.
+   * - R26
+     - The front MDAC is two drawn cells joined by the schematic, with 30 fF estimated on the
+       outputs and nothing on the summing nodes.
+     - figure incomplete
+     - Not built yet: the front MDAC drawn as one core with its wiring extracted.
+     - Listed in ``signoff/pending``.
+   * - R27
+     - The noise budget left out the flash and front hold capacitors and the input pair's gate
+       capacitance.
+     - budget incomplete
+     - Not built yet: the model carries each term from its own .noise runs and kT/C on the real
+       capacitances.
+     - ``sndr`` (model, listed in ``signoff/pending``).
+   * - R28
+     - HOLD and the amplify enables AA and BA switched on the same phase edges, and HOLD fell only
+       0.07 to 0.14 ns before AA rose.
+     - unmeasured margin
+     - R28_FIX
+     - R28_COVER
+   * - R34
+     - With ``chgtol=3e-14``, gear stepped over the -0.5 V flash comparator's regeneration at
+       slow and a conversion of about -0.6 V came out 7 LSB high, while the convergence run's three
+       cases passed.
+     - figures wrong
+     - The conversions keep the default chgtol, the trim bench fails any conversion whose flash
+       decision contradicts more than 40 mV of overdrive at its strobe, and the convergence run has
+       one input in each flash segment at slow and fast (``doc/failures/chgtol-skipped-regeneration.md``).
+     - The decision check in every conversion of the ``trim`` bench (``tests/test_trim.py``);
+       ``make convergence``, no shift in 14 cases (``doc/simulation.md``).
+
+Review of the change to the plan
+--------------------------------
+
+A reading of the changed plan against the landed netlists, logic and benches, without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R29
+     - A rule that waited for a conversion boundary in every case would hold a selection made in
+       the trim bench's quiet lead until the first clock edge, and leave the taps 0.49 us to settle.
+     - blocks trim_gain
+     - While no conversion runs, changes take effect at once, so the lead still gives the taps
+       about 2 us.
+     - ``logic`` bench (changes while idle); ``trim`` bench.
+   * - R30
+     - With the input pair's gate capacitance the front feedback factor is about 0.156, and the
+       extracted OTA's 69.6 dB at fast give A beta of about 470 against the 800 budgeted for DNL.
+     - misses dnl_yield at fast
+     - R30_FIX
+     - ``front_ota_ac`` prints ``front_beta`` and ``front_loop_gain`` at every corner;
+       ``dnl_yield`` (model, listed in ``signoff/pending``).
+   * - R31
+     - The array alone puts 91 fF on each summing node and the OTA's input about 7 fF, so a 100 fF
+       budget leaves no room for the wiring.
+     - blocks the assembly's summing-node figure
+     - The array keeps its 100 fF row, and the drawn assembly, wiring and input included, is
+       budgeted at 115 fF. Not built yet.
+     - Listed in ``signoff/pending``.
+   * - R32
+     - The trim's rounds times one contended conversion came to 66 to 70 minutes a corner, and the
+       first RSD decision adds searches.
+     - blocks CI
+     - R32_FIX
+     - CI wall time printed by ``.ci/run``; ``cpu-time`` in ``signoff/pending``.
+   * - R33
+     - Nothing said what CAL falling or RESET_N does to a running search.
+     - undefined state
+     - RESET_N restores both codes to 32 and drops a waiting TRIM_LOAD. The controller's own search
+       is not built yet; when it is, CAL falling or RESET_N ends it with CAL_DONE low.
+     - ``logic`` bench (reset test); the search itself is listed in ``signoff/pending``.
