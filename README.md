@@ -98,7 +98,9 @@ make signoff
 make test
 ```
 
-`.ci/run` does both from a clean clone, installs what it uses, and prints `signoff/pending`, the list of everything that is not met or not built yet. Three make targets run what CI does not: `make convergence` (the solver check), `make opposite` (the trim with -20 mV and -3% injected, at every corner) and `make crossings` (`doc/crossings.rst`).
+To see the converter work first, `make convert VIN=0.23` converts one input (in volts, differential) at typical with mid-scale trim codes on the transistor-level converter and prints the code beside the ideal one. It takes about 5 minutes of CPU.
+
+`.ci/run` does both sign-off and tests from a clean clone, installs what it uses, and prints `signoff/pending`, the list of everything that is not met or not built yet. Three more make targets run what CI does not: `make convergence` (the solver check), `make opposite` (the trim with -20 mV and -3% injected, at every corner) and `make crossings` (`doc/crossings.rst`). `doc/simulation.md` records their results, the solver settings and the run times.
 
 ## Ports
 
@@ -161,63 +163,7 @@ In continuous conversion (START held high), a change given while a conversion ho
 
 Allow 2 us between the moment a new selection takes effect and the launch edge of a conversion that must read the new taps, or discard that conversion. The hold capacitors on the converter inputs pull the selected taps when the selection changes, and the taps recover through the main string with a time constant of about 145 ns at slow (`doc/failures/tap-settling.md`). The trim bench sets its pins in reset and just after it, while no conversion runs, about 2 us before its first clock edge.
 
-The trim bench (`python3 -m kunpipe.trim`, the bench `trim` of `signoff/kunpipe.toml`) runs this procedure on the transistor-level converter with 20 mV injected at the input_mux outputs and Ref2's output raised by 3%. It takes two search decisions a round from parallel conversions of every code that those decisions can need, which finds the same codes as the one-step search, and then converts the 8 inputs, both ends of full scale and the mid tap in parallel. `make opposite` runs the same procedure with -20 mV and -3% injected, outside CI.
-
-The opposite injection (`make opposite`, the bench `opposite` of `records/kunpipe.toml`, every block on its schematic) gave:
-
-| Corner | Run | Offset code | Ref2 code | Flash digit at T14/T2 | Offset after trim | Gain error after trim | Largest code error |
-|---|---|---|---|---|---|---|---|
-| tt | commit a4d1807 | 51 | 51 | 3 in every conversion | 0.19 LSB | 0.13 LSB | 1 LSB |
-| slow | commit 27b699f | 51 | 51 | 3 in every conversion | 0.31 LSB | 0.27 LSB | 1 LSB |
-| fast | commit 27b699f | 51 | 50 | 3 in every conversion | 0.31 LSB | 0.13 LSB | 1 LSB |
-
-## Simulation time
-
-Every whole-converter run starts ngspice with the kit's init (`set ngbehavior=hsa`, `set ng_nomodcheck`) written into its own folder, and asks for KLU. With the init, a whole-converter deck expands in about 5 to 10 s instead of 44 to 86 s (`doc/failures/expansion-time.md`).
-
-The step setting was chosen by the convergence run (`make convergence`, the bench `convergence` of `records/kunpipe.toml`), which converts the mid tap, T14/T2 and the input +0.44 V in test mode, each with trim codes 32 and 32, and compares x with a reference of gear at reltol=1e-4. The run at typical, schematic, at commit 4e66aec gave:
-
-| Setting | x, mid tap | x, T14/T2 | x, +0.44 V | Largest shift | CPU for one conversion |
-|---|---|---|---|---|---|
-| reference: gear, reltol=1e-4 | 524.6875 | 896.3125 | 797.9375 | | 1662 to 1716 s |
-| gear, reltol=1e-3 (trtol 1) | 524.6875 | 896.3125 | 797.9375 | 0 | 964 to 982 s |
-| trap, reltol=1e-3, xtrtol=5 | 524.8125 | 893.9375 | 832.0625 | 34.1 LSB | 368 to 415 s |
-
-Those CPU times were taken with about 20 runs sharing the 8 cores. Trap with `xtrtol=5` stepped over the start of a comparator's regeneration and gave the +0.44 V input a flash digit of 3 in place of 2, so it is not used. The benches run gear with `xtrtol=3`. On the mid tap at the fast corner with both drawn cells extracted, at commit 4e66aec, it read 521.5625, as gear with trtol 1 did, in 623 s against 770 s, where trap with `xtrtol=5` read 447.4375 with a flash digit of -1. Its own convergence run (`make convergence`, schematic, commit 584957e, on an otherwise idle machine) read 524.6875, 896.3125 and 797.9375 at typical, equal to the reference, and 524.6875 and 893.9375 at slow against the reference's 524.6875 and 893.8125, a shift of 1/8 LSB. The reference of the slow +0.44 V case, run afterwards alone with the same deck and schematic, read 797.9375, equal to gear with `xtrtol=3`, in 928 s of wall time.
-
-The conversions now also set `chgtol=3e-14`, which loosens the truncation error on small charges. The convergence run on this change's circuit (`make convergence`, schematic, the tree of commit 23c3053 with `chgtol=1e-13` in its place) gave:
-
-| Setting | Corner | x, mid tap | x, T14/T2 | x, +0.44 V | Largest shift |
-|---|---|---|---|---|---|
-| reference: gear, reltol=1e-4 | tt | 524.6875 | 897.1875 | 797.9375 | |
-| gear, `xtrtol=3`, `chgtol=1e-13` | tt | 524.8125 | 897.1875 | 797.9375 | 1/8 LSB |
-| gear, `xtrtol=3`, `chgtol=3e-14` | tt | 524.6875 | 897.1875 | 797.9375 | 0 |
-| reference: gear, reltol=1e-4 | slow | 524.6875 | 897.3125 | 798.0625 | |
-| gear, `xtrtol=3`, `chgtol=1e-13` | slow | 524.6875 | 897.5625 | 798.5625 | 0.5 LSB |
-| gear, `xtrtol=3`, `chgtol=3e-14` | slow | 524.6875 | 897.3125 | 798.0625 | 0 |
-| gear, `xtrtol=3` | slow | 524.6875 | 897.3125 | 798.0625 | 0 |
-
-The `chgtol=3e-14` rows and the last row come from single runs of the same decks outside `make convergence`, with that run's netlists. `chgtol=1e-13` is not used. The landed circuit (commit 224f900) has the RSD stage's two switches from the front output back at `tgate`, and no convergence run has been made on it. The threshold decks keep the default tolerance: in a copy of the `rsd_threshold` deck at tt (schematic), `chgtol=1e-13` moved one threshold from 18.75 to 106.25 mV.
-
-| Run | Measured | Budget |
-|---|---|---|
-| One test-mode conversion of 7.2 us, trap with xtrtol=5, five runs sharing the cores, schematic, commit 547903d | 137 s of analysis, 19 s a simulated us | 12 s a us |
-| The same conversion in the convergence run, about 20 runs sharing the cores: trap xtrtol=5, gear, reference | 368 to 415 s, 964 to 982 s, 1662 to 1716 s | |
-| Mid tap at fast, extracted front MDAC, loaded machine: gear xtrtol=3 against gear trtol 1 | 623 s against 770 s | |
-| One test-mode conversion with the 2 us lead for the taps, T14/T2 at tt, extracted front cells, seven runs sharing the cores, commit 43052f9 | 351 s, against 372 s for the same conversion starting at 50 ns | |
-| One test-mode conversion at T14/T2, tt, extracted front cells, circuit of commit 1a44f79, seven or eight runs sharing the cores: gear `xtrtol=3` against the same with `chgtol=1e-13` | 349 s and 5667 time points against 203 s and 2615, both x = 894.5625 | |
-| The three convergence cases at slow, schematic, commit 23c3053, six runs sharing the cores: gear `xtrtol=3` against the same with `chgtol=3e-14` | 360 to 370 s and 5655 to 5722 time points against 274 to 278 s and 3705 to 3796 | |
-| Trim bench at three corners together in `.ci/run` of commit 034ff80, gear xtrtol=3, 29 to 31 conversions a corner | about 97 minutes | 20 minutes a corner |
-| The same in `.ci/run` of commit 1a44f79, 29 conversions a corner, raised in priority after 50 minutes | 82 to 89 minutes | 20 minutes a corner |
-| Whole `.ci/run` of commit 034ff80 on 8 cores, two low-priority runs outside CI beside it | 5885 s | 60 minutes, aim 30 |
-| Whole `.ci/run` of commit 1a44f79 on 8 cores, a `front_offset` run beside it for its first 24 minutes, the trim raised in priority after 50 | 5586 s | 60 minutes, aim 30 |
-| Trim bench at three corners together in `.ci/run` of commit 23c3053, gear `xtrtol=3` with `chgtol=3e-14`, 29 conversions a corner, single experiment decks beside it in its last 20 minutes | 72.6 to 76.8 minutes | 20 minutes a corner |
-| Whole `.ci/run` of commit 23c3053 on 8 cores, the same experiment decks beside it | 4691 s | 60 minutes, aim 30 |
-| Trim bench at three corners together in `.ci/run` of commit 224f900, nothing beside it | 66.5 to 70.5 minutes | 20 minutes a corner |
-| Whole `.ci/run` of commit 224f900 on 8 cores, nothing beside it | 4307 s | 60 minutes, aim 30 |
-
-The trim bench takes two search decisions a round from parallel conversions and runs at most four conversions at once, because each whole-converter run holds about 0.9 GB and the three corners run together. An earlier run with one conversion per code of a round at three corners was stopped by the kernel's out-of-memory killer.
-
+The trim bench (`python3 -m kunpipe.trim`, the bench `trim` of `signoff/kunpipe.toml`) runs this procedure on the transistor-level converter with 20 mV injected at the input_mux outputs and Ref2's output raised by 3%. It takes two search decisions a round from parallel conversions of every code that those decisions can need, which finds the same codes as the one-step search, and then converts the 8 inputs, both ends of full scale and the mid tap in parallel. `make opposite` runs the same procedure with -20 mV and -3% injected, outside CI (`doc/simulation.md`). Every conversion of the bench fails with its own message if a flash comparator decides against more than 40 mV of overdrive at its strobe.
 
 ## Files
 
@@ -227,9 +173,9 @@ The trim bench takes two search decisions a round from parallel conversions and 
 | netlist/ | the parents: flash, front MDAC, RSD stage, comparator strobes and the top level |
 | rtl/ | the controller and its ngspice co-simulation wrapper |
 | benches/ | ngspice decks and the controller's Icarus testbench |
-| kunpipe/ | code correction, trim search, trim bench, strobe margins, convergence run, array ratios |
+| kunpipe/ | code correction, trim search, trim bench, RSD threshold searches, strobe and hold margins, convergence run, array ratios |
 | layout/ | the Magic scripts of the drawn cells, fc_ota and front_array, and their picture scripts |
 | signoff/ | the sign-off configurations (the converter, and one for each drawn cell), the specification's limits and the pending list |
-| records/, crossings/ | configurations of the runs kept outside CI: convergence, the opposite-sign trim, and the crossings |
-| doc/ | the design review, the crossings, the layout pictures and a note for each design failure |
+| records/, crossings/ | configurations of the runs kept outside CI: convergence, the opposite-sign trim, one conversion, and the crossings |
+| doc/ | the design review, the crossings, simulation time and solver settings, the layout pictures and a note for each design failure |
 | tests/ | tests of the Python code, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
