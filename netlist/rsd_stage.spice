@@ -7,13 +7,13 @@
 XGAF P2 C0N VSSD VSSD VDDD VDDD AF sky130_fd_sc_hd__and2_2
 XGAR P2 RA_SMPR2 VSSD VSSD VDDD VDDD AR sky130_fd_sc_hd__and2_2
 XGAT C0N RA_SMPR2 P2E VSSD VSSD VDDD VDDD AT sky130_fd_sc_hd__o21a_1
-XGAA P1 RA_AMP1 VSSD VSSD VDDD VDDD AA sky130_fd_sc_hd__and2_2
+XGAA HOLDD P1 RA_AMP1 VSSD VSSD VDDD VDDD AA sky130_fd_sc_hd__and3b_2
 XGACF AR AA VSSD VSSD VDDD VDDD ACF sky130_fd_sc_hd__or2_1
 
 * Set B samples in P1 and amplifies in P2
 XGBR P1 RB_SMP1 VSSD VSSD VDDD VDDD BR sky130_fd_sc_hd__and2_2
 XGBT P1E RB_SMP1 VSSD VSSD VDDD VDDD BT sky130_fd_sc_hd__and2_1
-XGBA P2 RB_AMP2 VSSD VSSD VDDD VDDD BA sky130_fd_sc_hd__and2_2
+XGBA HOLDD P2 RB_AMP2 VSSD VSSD VDDD VDDD BA sky130_fd_sc_hd__and3b_2
 XGBCF BR BA VSSD VSSD VDDD VDDD BCF sky130_fd_sc_hd__or2_1
 
 * Decisions for each set, held while that set amplifies
@@ -36,7 +36,19 @@ XBLB BA LBN VSSD VSSD VDDD VDDD BLB sky130_fd_sc_hd__and2_1
 
 * Summing nodes held while idle and reset in every non-overlap
 * The reset clears the kick that a strobe leaves through the amplifying set's feedback unit.
-XGHOLD P1 P2 RUN_P VSSD VSSD VDDD VDDD HOLD sky130_fd_sc_hd__o21ai_1
+* HOLD and the amplify switches share their phase edges, so each waits for the other: AA and BA
+* close only after HOLD has let go, and HOLD returns only after both have opened. Three delay
+* cells in each path keep the gap near 1 ns at the fast corner, where two left 0.74 ns. The
+* falls of AA and BA still follow P1 and P2 alone and end the RSD windows.
+XGHOLDQ P1 P2 RUN_P VSSD VSSD VDDD VDDD HOLDQ sky130_fd_sc_hd__o21ai_1
+XGAB AA BA VSSD VSSD VDDD VDDD AB sky130_fd_sc_hd__or2_1
+XDAB1 AB VSSD VSSD VDDD VDDD AB1 sky130_fd_sc_hd__dlygate4sd3_1
+XDAB2 AB1 VSSD VSSD VDDD VDDD AB2 sky130_fd_sc_hd__dlygate4sd3_1
+XDAB3 AB2 VSSD VSSD VDDD VDDD ABD sky130_fd_sc_hd__dlygate4sd3_1
+XGHOLD ABD HOLDQ VSSD VSSD VDDD VDDD HOLD sky130_fd_sc_hd__nor2b_1
+XDHOLD1 HOLD VSSD VSSD VDDD VDDD HOLD1 sky130_fd_sc_hd__dlygate4sd3_1
+XDHOLD2 HOLD1 VSSD VSSD VDDD VDDD HOLD2 sky130_fd_sc_hd__dlygate4sd3_1
+XDHOLD3 HOLD2 VSSD VSSD VDDD VDDD HOLDD sky130_fd_sc_hd__dlygate4sd3_1
 
 XARRAY FOUTP FOUTN OUTP OUTN SUMP SUMN VR2 VREFN VTR
 + AF AR ACF AT AA AH AHB AL ALB BR BCF BT BA BH BHB BL BLB HOLD VDDA VSSA rsd_array
