@@ -11,6 +11,10 @@ GROUPS = {
             ["xdut.xrsd.aa", "xdut.xrsd.ba", "xdut.xrsd.af", "xdut.xrsd.ar", "xdut.xrsd.br"]),
 }
 
+# The summing-node hold and the amplify switches that it must never overlap
+HOLD = "xdut.xrsd.hold"
+AMPLIFY = ["xdut.xrsd.aa", "xdut.xrsd.ba"]
+
 # A switch edge further than this from a strobe belongs to another window
 REACH = 50e-9
 
@@ -91,6 +95,36 @@ def margins(columns, strobe, early, late, level):
     return worst_early, worst_late
 
 
+def hold_gaps(columns, hold, amplify, level):
+    """Gaps between the hold and each amplify switch, as (release, return) lists of (time, gap).
+
+    A release gap runs from the hold's fall to an amplify switch's rise, and a return gap from
+    an amplify switch's fall to the hold's rise. A switch that closes before the hold lets go, or
+    a hold that returns before the switch has opened, gives a negative gap.
+    """
+    for name in [hold] + amplify:
+        if name not in columns:
+            raise MeasurementError(f"no waveform for {name}")
+    time = columns["time"]
+    hold_falls = crossings(time, columns[hold], level, rising=False)
+    hold_rises = crossings(time, columns[hold], level, rising=True)
+    releases, returns = [], []
+    for name in amplify:
+        for moment in crossings(time, columns[name], level, rising=True):
+            edge = nearest(hold_falls, moment)
+            if edge is None:
+                raise MeasurementError(f"{name} rises at {moment * 1e9:.2f} ns with no fall of {hold} near it")
+            releases.append((moment, moment - edge))
+        for moment in crossings(time, columns[name], level, rising=False):
+            edge = nearest(hold_rises, moment)
+            if edge is None:
+                raise MeasurementError(f"{name} falls at {moment * 1e9:.2f} ns with no rise of {hold} near it")
+            returns.append((moment, edge - moment))
+    if not releases or not returns:
+        raise MeasurementError(f"no amplify phase of {', '.join(amplify)} in the waveforms")
+    return releases, returns
+
+
 def main(path, vdd):
     columns = read_table(path)
     figures = {}
@@ -102,6 +136,16 @@ def main(path, vdd):
         figures[f"{group}_early_ns"] = worst_early * 1e9
         figures[f"{group}_late_ns"] = worst_late * 1e9
     figures["strobe_margin_ns"] = min(figures.values())
+
+    print("strobes: measuring the summing-node hold against the amplify switches", flush=True)
+    releases, returns = hold_gaps(columns, HOLD, AMPLIFY, vdd / 2)
+    for moment, gap in releases:
+        print(f"strobes: amplify switch closes {gap * 1e9:.3f} ns after the hold lets go, at {moment * 1e9:.1f} ns")
+    for moment, gap in returns:
+        print(f"strobes: hold returns {gap * 1e9:.3f} ns after an amplify switch opens, at {moment * 1e9:.1f} ns")
+    figures["hold_release_ns"] = min(gap for _, gap in releases) * 1e9
+    figures["hold_return_ns"] = min(gap for _, gap in returns) * 1e9
+    figures["hold_gap_ns"] = min(figures["hold_release_ns"], figures["hold_return_ns"])
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
 
