@@ -118,6 +118,19 @@ let pm_deg = 180 + phcross
 echo "differential crossover $&fcross Hz"
 echo "pm_deg = $&pm_deg"
 
+* Feedback factor, from the closed loop's outputs to the OTA inputs
+* The probes pass no voltage here, so the outputs move as one node and the coupling inside the
+* extracted OTA counts. 100 kHz lies far above the 1 Gohm paths and far below the crossover.
+let betaw = (v(inn) - v(inp))/(v(outp) - v(outn))
+let betamag = mag(betaw)
+let betare = real(betaw)
+meas ac beta_mid find betamag at=100k
+meas ac beta_real find betare at=100k
+meas ac beta_low find betamag at=10k
+meas ac beta_high find betamag at=1meg
+echo "feedback factor $&beta_low at 10 kHz, $&beta_high at 1 MHz"
+set betaplot = $curplot
+
 * Common-mode current injection
 alter @iprn[acphase] = 0
 ac dec 20 10 1g
@@ -140,5 +153,16 @@ echo "cm_pm_deg = $&cm_pm_deg"
 * Figures
 setplot $opplot
 echo "dc_gain_db = $&dc_gain_db"
+
+* A feedback factor out of phase with the outputs means a swapped probe, so print none
+let front_beta = {$betaplot}.beta_mid
+let beta_sign = {$betaplot}.beta_real
+let front_loop_gain = gainlow * front_beta
+if beta_sign > 0
+  echo "front_beta = $&front_beta"
+  echo "front_loop_gain = $&front_loop_gain"
+else
+  echo "feedback factor has the wrong sign, no figure"
+end
 .endc
 .end
