@@ -96,7 +96,7 @@ def margins(columns, strobe, early, late, level):
 
 
 def hold_gaps(columns, hold, amplify, level):
-    """Gaps between the hold and each amplify switch, as (release, return) lists of (time, gap).
+    """Gaps between the hold and each amplify switch, as (release, return) lists of (switch, time, gap).
 
     A release gap runs from the hold's fall to an amplify switch's rise, and a return gap from
     an amplify switch's fall to the hold's rise. A switch that closes before the hold lets go, or
@@ -114,12 +114,12 @@ def hold_gaps(columns, hold, amplify, level):
             edge = nearest(hold_falls, moment)
             if edge is None:
                 raise MeasurementError(f"{name} rises at {moment * 1e9:.2f} ns with no fall of {hold} near it")
-            releases.append((moment, moment - edge))
+            releases.append((name, moment, moment - edge))
         for moment in crossings(time, columns[name], level, rising=False):
             edge = nearest(hold_rises, moment)
             if edge is None:
                 raise MeasurementError(f"{name} falls at {moment * 1e9:.2f} ns with no rise of {hold} near it")
-            returns.append((moment, edge - moment))
+            returns.append((name, moment, edge - moment))
     if not releases or not returns:
         raise MeasurementError(f"no amplify phase of {', '.join(amplify)} in the waveforms")
     return releases, returns
@@ -139,12 +139,12 @@ def main(path, vdd):
 
     print("strobes: measuring the summing-node hold against the amplify switches", flush=True)
     releases, returns = hold_gaps(columns, HOLD, AMPLIFY, vdd / 2)
-    for moment, gap in releases:
-        print(f"strobes: amplify switch closes {gap * 1e9:.3f} ns after the hold lets go, at {moment * 1e9:.1f} ns")
-    for moment, gap in returns:
-        print(f"strobes: hold returns {gap * 1e9:.3f} ns after an amplify switch opens, at {moment * 1e9:.1f} ns")
-    figures["hold_release_ns"] = min(gap for _, gap in releases) * 1e9
-    figures["hold_return_ns"] = min(gap for _, gap in returns) * 1e9
+    for name, moment, gap in releases:
+        print(f"strobes: {name} closes {gap * 1e9:.3f} ns after the hold lets go, at {moment * 1e9:.1f} ns")
+    for name, moment, gap in returns:
+        print(f"strobes: the hold returns {gap * 1e9:.3f} ns after {name} opens, at {moment * 1e9:.1f} ns")
+    figures["hold_release_ns"] = min(gap for _, _, gap in releases) * 1e9
+    figures["hold_return_ns"] = min(gap for _, _, gap in returns) * 1e9
     figures["hold_gap_ns"] = min(figures["hold_release_ns"], figures["hold_return_ns"])
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")

@@ -131,32 +131,33 @@ def test_known_hold_gaps():
     print("aa closes 1.5 ns after the hold lets go and opens 0.8 ns before it returns")
     columns = table(hold_signals(20 * NS, 61 * NS, 21.5 * NS, 60.2 * NS, 121.5 * NS, 160.2 * NS))
     releases, returns = strobes.hold_gaps(columns, "hold", ["aa", "ba"], 0.9)
-    assert [gap for _, gap in releases] == pytest.approx([1.5 * NS, 1.5 * NS], abs=0.02 * NS)
-    assert [gap for _, gap in returns] == pytest.approx([0.8 * NS, 0.8 * NS], abs=0.02 * NS)
-    assert releases[0][0] == pytest.approx(21.5 * NS, abs=0.02 * NS)
+    assert [gap for _, _, gap in releases] == pytest.approx([1.5 * NS, 1.5 * NS], abs=0.02 * NS)
+    assert [gap for _, _, gap in returns] == pytest.approx([0.8 * NS, 0.8 * NS], abs=0.02 * NS)
+    assert releases[0][:2] == ("aa", pytest.approx(21.5 * NS, abs=0.02 * NS))
+    assert returns[1][:2] == ("ba", pytest.approx(160.2 * NS, abs=0.02 * NS))
 
 
 @pytest.mark.parametrize("first, second", [(21.2 * NS, 122.0 * NS), (22.0 * NS, 121.2 * NS)])
 def test_smallest_release_in_either_order(first, second):
     columns = table(hold_signals(20 * NS, 61 * NS, first, 60.2 * NS, second, 160.2 * NS))
     releases, returns = strobes.hold_gaps(columns, "hold", ["aa", "ba"], 0.9)
-    assert min(gap for _, gap in releases) == pytest.approx(1.2 * NS, abs=0.02 * NS)
-    assert max(gap for _, gap in releases) == pytest.approx(2.0 * NS, abs=0.02 * NS)
+    assert min(gap for _, _, gap in releases) == pytest.approx(1.2 * NS, abs=0.02 * NS)
+    assert max(gap for _, _, gap in releases) == pytest.approx(2.0 * NS, abs=0.02 * NS)
 
 
 @pytest.mark.parametrize("first, second", [(60.5 * NS, 159.0 * NS), (59.0 * NS, 160.5 * NS)])
 def test_smallest_return_in_either_order(first, second):
     columns = table(hold_signals(20 * NS, 61 * NS, 21.5 * NS, first, 121.5 * NS, second))
     releases, returns = strobes.hold_gaps(columns, "hold", ["aa", "ba"], 0.9)
-    assert min(gap for _, gap in returns) == pytest.approx(0.5 * NS, abs=0.02 * NS)
-    assert max(gap for _, gap in returns) == pytest.approx(2.0 * NS, abs=0.02 * NS)
+    assert min(gap for _, _, gap in returns) == pytest.approx(0.5 * NS, abs=0.02 * NS)
+    assert max(gap for _, _, gap in returns) == pytest.approx(2.0 * NS, abs=0.02 * NS)
 
 
 def test_overlap_gives_a_negative_gap():
     columns = table(hold_signals(20 * NS, 61 * NS, 19.7 * NS, 61.4 * NS, 121.5 * NS, 160.2 * NS))
     releases, returns = strobes.hold_gaps(columns, "hold", ["aa", "ba"], 0.9)
-    assert min(gap for _, gap in releases) == pytest.approx(-0.3 * NS, abs=0.02 * NS)
-    assert min(gap for _, gap in returns) == pytest.approx(-0.4 * NS, abs=0.02 * NS)
+    assert min(gap for _, _, gap in releases) == pytest.approx(-0.3 * NS, abs=0.02 * NS)
+    assert min(gap for _, _, gap in returns) == pytest.approx(-0.4 * NS, abs=0.02 * NS)
 
 
 def test_missing_hold_waveform_fails():
