@@ -42,17 +42,22 @@ VC0N c0n 0 pwl(0 0 21.1n 0 21.2n {vdd})
 
 * Gear with a tight truncation error: trap at its default tolerance stepped over the start of
 * a regeneration and resolved some comparators the wrong way.
-.options method=gear trtol=1 klu
+* The operating point goes straight to gmin stepping, which starts from zero node voltages and
+* states. The direct solve failed at every trial anyway, and this way no trial starts from what
+* the one before it left, so the circuit needs no reset and no second expansion between trials.
+.options method=gear trtol=1 klu noopiter
 
 .control
 set num_threads=1
 save v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(fclk)
 
-* Stop 16 ns after the clock falls and read the decisions there
+* Read the decisions 1.5 ns after the strobe has ended
 * The output latches take no input once the strobe has fallen, so later phases cannot change
-* what is read. A read less than 1 ns after the strobe's end voids the figure.
+* what is read. The first trial runs 16 ns past the clock's fall and sets the stop of the rest
+* from its own strobe. A read less than 1 ns after any strobe's end voids the figure.
 let stop = 36e-9
-let latest_end = 0
+let first = 1
+let read_margin = 1
 let unresolved = 0
 let unbracketed = 0
 
@@ -69,7 +74,6 @@ while index < 6
   repeat 6
     let mid = (low + high) / 2
     let half = mid / 2
-    reset
     alter vinp dc = $&half
     alter vinn dc = $&half
     tran 10n $&stop 0 10n
@@ -79,8 +83,13 @@ while index < 6
     set level = "$&decision"
     setplot const
     destroy all
-    if $ended > latest_end
-      let latest_end = $ended
+    let margin = stop - $ended
+    if margin < read_margin
+      let read_margin = margin
+    end
+    if first = 1
+      let stop = $ended + 1.5e-9
+      let first = 0
     end
     if $level > 0.3 and $level < 1.5
       let unresolved = unresolved + 1
@@ -102,7 +111,7 @@ end
 * Report
 let error_mv = (found - nominal) * 1000
 let worst = vecmax(abs(error_mv))
-let read_margin_ns = (stop - latest_end) * 1e9
+let read_margin_ns = read_margin * 1e9
 echo "running flash_threshold: six searches done"
 let e1 = error_mv[0]
 let e2 = error_mv[1]
