@@ -51,7 +51,7 @@ XDUT vdda 0 vddd 0 vinp vinn vrefp vrefn clk reset_n start cal cal_sel1 cal_sel0
 .options klu method=gear reltol=1e-3
 .save i(VDDA) i(VDDD) v(xdut.fclk) v(xdut.rclk) v(xdut.xfront.top) v(xdut.xfront.trk)
 + v(xdut.xrsd.at) v(xdut.xrsd.bt) v(xdut.xrsd.aa) v(xdut.xrsd.ba) v(xdut.xrsd.af) v(xdut.xrsd.ar) v(xdut.xrsd.br)
-+ v(xdut.xrsd.hold)
++ v(xdut.xrsd.hold) v(reset_n)
 
 .control
 set num_threads=1
@@ -70,6 +70,6 @@ echo "iddd_ua = $&iddd"
 * Strobes, switch gates and the summing-node hold for the margin script
 set wr_singlescale
 set wr_vecnames
-wrdata strobes.txt v(xdut.fclk) v(xdut.rclk) v(xdut.xfront.top) v(xdut.xfront.trk) v(xdut.xrsd.at) v(xdut.xrsd.bt) v(xdut.xrsd.aa) v(xdut.xrsd.ba) v(xdut.xrsd.af) v(xdut.xrsd.ar) v(xdut.xrsd.br) v(xdut.xrsd.hold)
+wrdata strobes.txt v(xdut.fclk) v(xdut.rclk) v(xdut.xfront.top) v(xdut.xfront.trk) v(xdut.xrsd.at) v(xdut.xrsd.bt) v(xdut.xrsd.aa) v(xdut.xrsd.ba) v(xdut.xrsd.af) v(xdut.xrsd.ar) v(xdut.xrsd.br) v(xdut.xrsd.hold) v(reset_n)
 .endc
 .end

@@ -14,6 +14,7 @@ GROUPS = {
 # The summing-node hold and the amplify switches that it must never overlap
 HOLD = "xdut.xrsd.hold"
 AMPLIFY = ["xdut.xrsd.aa", "xdut.xrsd.ba"]
+RESET = "reset_n"
 
 # A switch edge further than this from a strobe belongs to another window
 REACH = 50e-9
@@ -95,34 +96,75 @@ def margins(columns, strobe, early, late, level):
     return worst_early, worst_late
 
 
-def hold_gaps(columns, hold, amplify, level):
+def hold_gaps(columns, hold, amplify, level, start=0.0):
     """Gaps between the hold and each amplify switch, as (release, return) lists of (switch, time, gap).
 
     A release gap runs from the hold's fall to an amplify switch's rise, and a return gap from
-    an amplify switch's fall to the hold's rise. A switch that closes before the hold lets go, or
-    a hold that returns before the switch has opened, gives a negative gap.
+    an amplify switch's fall to the hold's rise. A switch that closes while the hold is still on,
+    or a hold that returns while the switch is still on, gives a negative gap. Amplify edges
+    before start are left out.
     """
     for name in [hold] + amplify:
         if name not in columns:
             raise MeasurementError(f"no waveform for {name}")
     time = columns["time"]
-    hold_falls = crossings(time, columns[hold], level, rising=False)
-    hold_rises = crossings(time, columns[hold], level, rising=True)
+    falls = crossings(time, columns[hold], level, rising=False)
+    rises = crossings(time, columns[hold], level, rising=True)
+
+    def hold_low(moment):
+        last_fall = max((edge for edge in falls if edge <= moment), default=None)
+        last_rise = max((edge for edge in rises if edge <= moment), default=None)
+        if last_fall is None:
+            return False
+        return last_rise is None or last_fall > last_rise
+
+    def gap(name, moment, edges, before, what):
+        if before:
+            found = max((edge for edge in edges if edge <= moment), default=None)
+        else:
+            found = min((edge for edge in edges if edge > moment), default=None)
+        if found is None or abs(found - moment) > REACH:
+            raise MeasurementError(f"{name} {what} at {moment * 1e9:.2f} ns with no edge of {hold} near it")
+        return abs(found - moment)
+
     releases, returns = [], []
     for name in amplify:
         for moment in crossings(time, columns[name], level, rising=True):
-            edge = nearest(hold_falls, moment)
-            if edge is None:
-                raise MeasurementError(f"{name} rises at {moment * 1e9:.2f} ns with no fall of {hold} near it")
-            releases.append((name, moment, moment - edge))
+            if moment < start:
+                continue
+            if hold_low(moment):
+                releases.append((name, moment, gap(name, moment, falls, True, "rises")))
+            else:
+                releases.append((name, moment, -gap(name, moment, falls, False, "rises")))
         for moment in crossings(time, columns[name], level, rising=False):
-            edge = nearest(hold_rises, moment)
-            if edge is None:
-                raise MeasurementError(f"{name} falls at {moment * 1e9:.2f} ns with no rise of {hold} near it")
-            returns.append((name, moment, edge - moment))
+            if moment < start:
+                continue
+            if hold_low(moment):
+                returns.append((name, moment, gap(name, moment, rises, False, "falls")))
+            else:
+                returns.append((name, moment, -gap(name, moment, rises, True, "falls")))
     if not releases or not returns:
         raise MeasurementError(f"no amplify phase of {', '.join(amplify)} in the waveforms")
     return releases, returns
+
+
+def hold_figures(columns, vdd):
+    """Smallest release and return gaps of the hold, in ns, from the reset's release on."""
+    # The controller's outputs are unknown until the reset is released, so skip edges before it
+    if RESET not in columns:
+        raise MeasurementError(f"no waveform for {RESET}")
+    released = crossings(columns["time"], columns[RESET], vdd / 2, rising=True)
+    if not released:
+        raise MeasurementError(f"{RESET} is never released")
+    releases, returns = hold_gaps(columns, HOLD, AMPLIFY, vdd / 2, start=released[0])
+    for name, moment, gap in releases:
+        print(f"strobes: {name} closes {gap * 1e9:.3f} ns after the hold lets go, at {moment * 1e9:.1f} ns")
+    for name, moment, gap in returns:
+        print(f"strobes: the hold returns {gap * 1e9:.3f} ns after {name} opens, at {moment * 1e9:.1f} ns")
+    figures = {"hold_release_ns": min(gap for _, _, gap in releases) * 1e9,
+               "hold_return_ns": min(gap for _, _, gap in returns) * 1e9}
+    figures["hold_gap_ns"] = min(figures.values())
+    return figures
 
 
 def main(path, vdd):
@@ -138,14 +180,7 @@ def main(path, vdd):
     figures["strobe_margin_ns"] = min(figures.values())
 
     print("strobes: measuring the summing-node hold against the amplify switches", flush=True)
-    releases, returns = hold_gaps(columns, HOLD, AMPLIFY, vdd / 2)
-    for name, moment, gap in releases:
-        print(f"strobes: {name} closes {gap * 1e9:.3f} ns after the hold lets go, at {moment * 1e9:.1f} ns")
-    for name, moment, gap in returns:
-        print(f"strobes: the hold returns {gap * 1e9:.3f} ns after {name} opens, at {moment * 1e9:.1f} ns")
-    figures["hold_release_ns"] = min(gap for _, _, gap in releases) * 1e9
-    figures["hold_return_ns"] = min(gap for _, _, gap in returns) * 1e9
-    figures["hold_gap_ns"] = min(figures["hold_release_ns"], figures["hold_return_ns"])
+    figures.update(hold_figures(columns, vdd))
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
 

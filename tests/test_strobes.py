@@ -178,3 +178,52 @@ def test_no_amplify_phase_fails():
     signals = {"hold": switch_falling(20 * NS), "aa": [(0, 0.0)], "ba": [(0, 0.0)]}
     with pytest.raises(strobes.MeasurementError):
         strobes.hold_gaps(table(signals), "hold", ["aa", "ba"], 0.9)
+
+
+def test_short_hold_pulse_pairs_with_the_right_edge():
+    print("a 1.2 ns hold pulse ends 1 ns after ba rises, which the pairing must not take for its release")
+    signals = {"hold": [(0, 1.8), (9.95 * NS, 1.8), (10.05 * NS, 0.0), (20.95 * NS, 0.0), (21.05 * NS, 1.8),
+                        (22.15 * NS, 1.8), (22.25 * NS, 0.0)],
+               "aa": [(0, 0.0)],
+               "ba": [(0, 0.0), (11.15 * NS, 0.0), (11.25 * NS, 1.8), (19.95 * NS, 1.8), (20.05 * NS, 0.0)]}
+    releases, returns = strobes.hold_gaps(table(signals, stop=40 * NS), "hold", ["aa", "ba"], 0.9)
+    assert [gap for _, _, gap in releases] == pytest.approx([1.2 * NS], abs=0.02 * NS)
+    assert [gap for _, _, gap in returns] == pytest.approx([1.0 * NS], abs=0.02 * NS)
+
+
+def test_edges_before_the_start_are_left_out():
+    signals = hold_signals(20 * NS, 61 * NS, 21.5 * NS, 60.2 * NS, 121.5 * NS, 160.2 * NS)
+    signals["aa"] = [(0, 0.0), (4.95 * NS, 0.0), (5.05 * NS, 1.8), (5.95 * NS, 1.8), (6.05 * NS, 0.0),
+                     (21.45 * NS, 0.0), (21.55 * NS, 1.8), (60.15 * NS, 1.8), (60.25 * NS, 0.0)]
+    with pytest.raises(strobes.MeasurementError):
+        strobes.hold_gaps(table(signals), "hold", ["aa", "ba"], 0.9)
+    releases, returns = strobes.hold_gaps(table(signals), "hold", ["aa", "ba"], 0.9, start=10 * NS)
+    assert min(gap for _, _, gap in releases) == pytest.approx(1.5 * NS, abs=0.02 * NS)
+    assert len(releases) == 2
+
+
+def converter_signals():
+    """Hold and amplify gates under their converter names, with a glitch before the reset's release."""
+    signals = hold_signals(20 * NS, 61 * NS, 21.5 * NS, 60.2 * NS, 121.5 * NS, 160.2 * NS)
+    signals["aa"] = [(0, 0.0), (2.95 * NS, 0.0), (3.05 * NS, 1.8), (3.95 * NS, 1.8), (4.05 * NS, 0.0)] + signals["aa"][1:]
+    renamed = {"xdut.xrsd.hold": signals["hold"], "xdut.xrsd.aa": signals["aa"], "xdut.xrsd.ba": signals["ba"]}
+    renamed["reset_n"] = [(0, 1.8), (1 * NS, 1.8), (2 * NS, 0.0), (10 * NS, 0.0), (11 * NS, 1.8)]
+    return renamed
+
+
+def test_hold_figures_from_the_reset_on():
+    print("the glitch before the reset's release is left out")
+    figures = strobes.hold_figures(table(converter_signals()), 1.8)
+    assert figures["hold_release_ns"] == pytest.approx(1.5, abs=0.02)
+    assert figures["hold_return_ns"] == pytest.approx(0.8, abs=0.02)
+    assert figures["hold_gap_ns"] == pytest.approx(0.8, abs=0.02)
+
+
+def test_hold_figures_without_reset_fail():
+    signals = converter_signals()
+    del signals["reset_n"]
+    with pytest.raises(strobes.MeasurementError):
+        strobes.hold_figures(table(signals), 1.8)
+    signals["reset_n"] = [(0, 0.0)]
+    with pytest.raises(strobes.MeasurementError):
+        strobes.hold_figures(table(signals), 1.8)
