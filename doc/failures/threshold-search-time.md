@@ -20,3 +20,21 @@ Single trials traced against the old decks followed them within 0.5 mV at the fl
 The RSD searches now span 160 mV each side of the nominal threshold in seven steps, where they spanned 80 mV in six. The resolution stays 2.5 mV, and the set A thresholds at tt, which lie beyond 80 mV, are found rather than clipped at the window's edge. Both decks count the searches that never saw both decisions, since such a figure is only a lower bound.
 
 On this machine, with eight to ten runs sharing the cores, `flash_threshold` took 9 min 45 s at tt, 9 min 5 s at slow and 10 min 38 s at fast, and `rsd_threshold` took 18 min 11 s, 18 min 56 s and 19 min 53 s. The slow and fast flash runs used earlier versions of the deck that set the input between trials by `alterparam` or by `alter` without `reset`, and the tt run of each version gave the same figures. The flash bench's `minutes` is now 20. The RSD bench keeps 30, which leaves it only about half again its time on this machine, so it may still run out of time when the trim bench shares the cores in CI.
+
+## Time of one flash trial
+
+Beside the trim bench in CI the flash deck above still took about 20 minutes of wall time a corner. One trial at tt, run by hand with ngspice's `rusage` on this machine, spent its time as follows.
+
+| Part | CPU | Share |
+|---|---|---|
+| Re-expansion and parsing after `reset` | 2.1 s | 14% |
+| Operating point (100 failed direct iterations, then gmin stepping, 278 iterations) | 2.3 s | 16% |
+| Transient (254 accepted and 100 rejected time points, 1670 iterations) | 10.4 s | 70% |
+
+The transient is the largest part, but its time points gather at the clock's fall, the strobe's regeneration and the phase's end, which the figure needs. The 20 ns before the fall cost only 14 points, and `itl4=40` left the rejected points as they were, since they come from the truncation error and not from Newton failures. The deck keeps gear, `trtol=1` and the default chgtol, and three changes remove the rest.
+
+- The transient stops 1.5 ns after the strobe has ended, where it stopped 5.5 ns after. The first trial still runs to 36 ns and sets the stop of the others from its own strobe. This removed 12% of the transient iterations.
+- The operating point goes straight to gmin stepping (`noopiter`). The direct solve failed at every trial of the old deck at tt and at fast (36 of 36), and ngspice's gmin stepping starts from zero node voltages and states, so the operating point is found the same way as before.
+- For that reason the trials need no `reset`, and the deck is expanded once.
+
+At fast, with 8 cores loaded to about 10, the old deck took 7.8 CPU-minutes and the new one 5.6, with every trial's strobe end equal to the old one's and every decision on the same side. At tt 35 of 36 strobe ends were equal and one moved by 0.6 ps. The slow run took 7.5 CPU-minutes and the tt run 6 min 51 s of wall time. All three corners gave 1.5625 mV, as the old deck did, and a read margin of at least 1.49 ns. The bench's `minutes` is now 25.
