@@ -36,7 +36,7 @@ XBLB BA LBN VSSD VSSD VDDD VDDD BLB sky130_fd_sc_hd__and2_1
 
 * Summing nodes held while idle and reset in every non-overlap
 * The reset clears the kick that a strobe leaves through the amplifying set's feedback unit.
-* HOLD and the amplify switches share their phase edges, so each waits for the other: AA and BA
+* HOLD and the amplify switches share their phase edges, so each waits for the other. AA and BA
 * close only after HOLD has let go, and HOLD returns only after both have opened. Three delay
 * cells in each path keep the gap near 1 ns at the fast corner, where two left 0.74 ns. The
 * falls of AA and BA still follow P1 and P2 alone and end the RSD windows.
