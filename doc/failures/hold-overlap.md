@@ -22,4 +22,4 @@ The supply bench (schematic, front MDAC extracted, the interlock of commit 9aaa3
 | slow | 1.212 ns | 1.284 ns | 4.567 ns |
 | fast | 1.053 ns | 1.079 ns | 2.731 ns |
 
-A deck of the stage's gating alone, driven by clockgen at the fast corner, read the old gating with this measurement as 0.063 to 0.070 ns from HOLD's fall to the amplify switch's rise and -0.047 to -0.042 ns from its fall to HOLD's rise, and its RSD window ends 3 ps earlier than the new gating's. The strobe margins of the supply bench are therefore unchanged, and the fast corner's 2.731 ns is still the smallest.
+A deck of the stage's gating alone, driven by clockgen at the fast corner, read the old gating with this measurement as 0.063 to 0.070 ns from HOLD's fall to the amplify switch's rise and -0.047 to -0.042 ns from its fall to HOLD's rise, and its RSD window ends 3 ps earlier than the new gating's. The smallest strobe margin is still the flash's 2.731 ns at fast, as on the landed converter.
