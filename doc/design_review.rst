@@ -233,8 +233,15 @@ with other solver options, and of a trim with injected errors and inputs other t
        for the front. Extended to D1 on that stand-in, the deck put D1's thresholds 88 mV (tt),
        6 mV (slow) and 123 mV (fast) from plus and minus 0.2 V.
      - misses the rsd_threshold row
-     - R22_FIX
-     - R22_COVER
+     - The two switches from the front output to the RSD comparators are ``tgate_medium``, four
+       times ``tgate``, and conduct from the fall of P1 at the start of c0 P2. ``rsd_threshold``
+       searches D1 behind the front MDAC itself (``benches/rsd_threshold_front.sp``) and reads the
+       threshold on r0 just before strobe 1. D1 read 10.3 mV (tt), 42.0 mV (slow) and 19.0 mV
+       (fast) at commit 608e897, and ``front_settle`` 0.24, 1.40 and 0.08 mV
+       (``doc/failures/d1-front-kick.md``). The RSD OTA's gain at 0.7 V of output swing, which r1
+       can reach, is printed as ``swing_gain_db``.
+     - ``rsd_threshold`` with D1 at every corner; ``rsd_ota_swing_gain`` (listed in
+       ``signoff/pending``); the crossings.
    * - R23
      - The input selects followed CAL and CAL_SEL at once and TRIM_LOAD wrote the trim registers at
        once, so a change 0.3 us into a conversion read taps 59 to 71 mV short, and a TRIM_LOAD in
@@ -277,8 +284,11 @@ with other solver options, and of a trim with injected errors and inputs other t
      - HOLD and the amplify enables AA and BA switched on the same phase edges, and HOLD fell only
        0.07 to 0.14 ns before AA rose.
      - unmeasured margin
-     - R28_FIX
-     - R28_COVER
+     - AA and BA close only after HOLD has fallen, and HOLD rises only after both have opened,
+       through three delay cells in each path. The smallest gap read 1.053 ns at fast
+       (``doc/failures/hold-overlap.md``).
+     - ``hold_gap`` (at least 0.5 ns) from the ``supply`` bench at every corner, beside
+       ``strobe_margin``.
    * - R34
      - With ``chgtol=3e-14``, gear stepped over the -0.5 V flash comparator's regeneration at
        slow and a conversion of about -0.6 V came out 7 LSB high, while the convergence run's three
@@ -315,7 +325,9 @@ A reading of the changed plan against the landed netlists, logic and benches, wi
      - With the input pair's gate capacitance the front feedback factor is about 0.156, and the
        extracted OTA's 69.6 dB at fast give A beta of about 470 against the 800 budgeted for DNL.
      - misses dnl_yield at fast
-     - R30_FIX
+     - ``front_ota_ac`` takes beta from the closed loop with the extracted OTA's own input
+       capacitance. At commit 5e16cfb it read 0.162, 0.175 and 0.147 and A beta 886, 1033 and 441
+       (tt, slow, fast), so fast stays below 800 and the model must show the DNL yield.
      - ``front_ota_ac`` prints ``front_beta`` and ``front_loop_gain`` at every corner;
        ``dnl_yield`` (model, listed in ``signoff/pending``).
    * - R31
@@ -329,7 +341,12 @@ A reading of the changed plan against the landed netlists, logic and benches, wi
      - The trim's rounds times one contended conversion came to 66 to 70 minutes a corner, and the
        first RSD decision adds searches.
      - blocks CI
-     - R32_FIX
+     - The trim runs six conversions at once a corner, so each search round and the final
+       conversions take one or two waves, and its time-out of 100 minutes ends a stuck trim inside
+       CI's time. ``flash_threshold`` runs its trials without a reset and reads 1.5 ns after the
+       strobe (5.6 to 7.5 CPU-minutes a corner), and ``rsd_threshold`` searches D1 in a deck of its
+       own and the later decisions behind the stand-in (17 to 19 CPU-minutes a corner, over the
+       15 planned). The conversions still take about 27,000 to 31,000 iterations each.
      - CI wall time printed by ``.ci/run``; ``cpu-time`` in ``signoff/pending``.
    * - R33
      - Nothing said what CAL falling or RESET_N does to a running search.

@@ -147,7 +147,7 @@ Every comparator strobes inside a window that opens when an early phase falls an
 | Early to late fall (window) | 9.0 ns | 11.8 ns | 7.2 ns | `clock_overlap`, `early_ns`, schematic |
 | Non-overlap | 6.0 ns | 8.3 ns | 4.7 ns | `clock_overlap`, `gap_ns`, schematic |
 
-The flash strobes about 4 ns and the RSD comparators about 4.5 ns into the window, and both strobes end when the window closes. Each RSD set takes its decisions through two latches of its own that close while the set amplifies, so a decision strobed for the other set never reaches the DAC of the set still amplifying. The RSD summing nodes are reset in every non-overlap. The comparators' output latches only follow the regenerating nodes while their clock is high.
+The flash strobes about 4 ns and the RSD comparators about 4.5 ns into the window, and both strobes end when the window closes. Each RSD set takes its decisions through two latches of its own that close while the set amplifies, so a decision strobed for the other set never reaches the DAC of the set still amplifying. The RSD summing nodes are reset in every non-overlap, and that hold is interlocked with the amplify switches: AA and BA close only after HOLD has let go, and HOLD returns only after both have opened, with about 1 ns between them at every corner (`hold_gap`). The RSD comparators read the front residue for D1 through switches four times `tgate` that conduct from the start of c0 P2, and their own stage's output for D2 to D7 through switches sixteen times `tgate`, so a strobe's kick drains before the decision forms. The comparators' output latches only follow the regenerating nodes while their clock is high.
 
 ## Trim procedure
 
