@@ -492,20 +492,17 @@ module controller_tb;
         $display("controller_tb: continuous conversions");
         continuous_codes(0);
         continuous_codes(1);
-        continuous_change(0, first_new);
-        checks++;
-        if (first_new != 2) begin
-            failures++;
-            $display("FAIL normal mode: the first DONE with new settings is %0d after the change", first_new);
+        for (int test = 0; test <= 1; test++) begin
+            continuous_change(test[0], first_new);
+            checks++;
+            if (first_new != 2) begin
+                failures++;
+                $display("FAIL %s mode: the first DONE with new settings is %0d after the change",
+                         test ? "test" : "normal", first_new);
+            end
+            $display("controller_tb: %s mode, DONE %0d after a change in mid-conversion is the first with it",
+                     test ? "test" : "normal", first_new);
         end
-        $display("controller_tb: normal mode, DONE %0d after a change in mid-conversion is the first with it", first_new);
-        continuous_change(1, first_new);
-        checks++;
-        if (first_new != 2) begin
-            failures++;
-            $display("FAIL test mode: the first DONE with new settings is %0d after the change", first_new);
-        end
-        $display("controller_tb: test mode, DONE %0d after a change in mid-conversion is the first with it", first_new);
 
         $display("controller_tb: reset restores the trim codes");
         reset_n = 0;

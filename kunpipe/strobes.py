@@ -127,22 +127,18 @@ def hold_gaps(columns, hold, amplify, level, start=0.0):
             raise MeasurementError(f"{name} {what} at {moment * 1e9:.2f} ns with no edge of {hold} near it")
         return abs(found - moment)
 
+    # A rise pairs with HOLD's fall before it, a fall with HOLD's rise after it, and the other way round
+    # when HOLD is still high, which is an overlap
     releases, returns = [], []
     for name in amplify:
-        for moment in crossings(time, columns[name], level, rising=True):
-            if moment < start:
-                continue
-            if hold_low(moment):
-                releases.append((name, moment, gap(name, moment, falls, True, "rises")))
-            else:
-                releases.append((name, moment, -gap(name, moment, falls, False, "rises")))
-        for moment in crossings(time, columns[name], level, rising=False):
-            if moment < start:
-                continue
-            if hold_low(moment):
-                returns.append((name, moment, gap(name, moment, rises, False, "falls")))
-            else:
-                returns.append((name, moment, -gap(name, moment, rises, True, "falls")))
+        for rising, found, edges, what in ((True, releases, falls, "rises"), (False, returns, rises, "falls")):
+            for moment in crossings(time, columns[name], level, rising=rising):
+                if moment < start:
+                    continue
+                if hold_low(moment):
+                    found.append((name, moment, gap(name, moment, edges, rising, what)))
+                else:
+                    found.append((name, moment, -gap(name, moment, edges, not rising, what)))
     if not releases or not returns:
         raise MeasurementError(f"no amplify phase of {', '.join(amplify)} in the waveforms")
     return releases, returns
