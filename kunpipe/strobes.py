@@ -1,5 +1,6 @@
 """Strobe margins inside the comparator windows."""
 
+import bisect
 import os
 import sys
 from pathlib import Path
@@ -19,9 +20,24 @@ RESET = "reset_n"
 # A switch edge further than this from a strobe belongs to another window
 REACH = 50e-9
 
+# A hold gap is read only where the time steps at both of its edges are this short, a quarter of
+# the hold_gap row. At one edge at fast_high_rc a single 0.37 ns step of the bench's solver covered
+# the whole interlock and read 0.02 ns, where the reference setting read 1.3 ns.
+RESOLUTION = 0.125e-9
+
 
 class MeasurementError(RuntimeError):
     pass
+
+
+class ResolutionError(MeasurementError):
+    pass
+
+
+def step_at(time, moment):
+    """Width of the time step in which moment falls."""
+    index = min(max(bisect.bisect_left(time, moment), 1), len(time) - 1)
+    return time[index] - time[index - 1]
 
 
 def read_table(path):
@@ -125,6 +141,10 @@ def hold_gaps(columns, hold, amplify, level, start=0.0):
             found = min((edge for edge in edges if edge > moment), default=None)
         if found is None or abs(found - moment) > REACH:
             raise MeasurementError(f"{name} {what} at {moment * 1e9:.2f} ns with no edge of {hold} near it")
+        coarse = max(step_at(time, moment), step_at(time, found))
+        if coarse > RESOLUTION:
+            raise ResolutionError(f"{name} {what} at {moment * 1e9:.2f} ns in a time step of {coarse * 1e9:.3f} ns,"
+                                  f" too coarse to read its gap to {hold}")
         return abs(found - moment)
 
     # A rise pairs with HOLD's fall before it, a fall with HOLD's rise after it, and the other way round
@@ -175,8 +195,12 @@ def main(path, vdd):
         figures[f"{group}_late_ns"] = worst_late * 1e9
     figures["strobe_margin_ns"] = min(figures.values())
 
+    # Leave the hold figures out where the time steps cannot resolve them, so that their row fails
     print("strobes: measuring the summing-node hold against the amplify switches", flush=True)
-    figures.update(hold_figures(columns, vdd))
+    try:
+        figures.update(hold_figures(columns, vdd))
+    except ResolutionError as error:
+        print(f"strobes: no hold gap figures: {error}", flush=True)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
 

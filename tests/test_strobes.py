@@ -227,3 +227,31 @@ def test_hold_figures_without_reset_fail():
     signals["reset_n"] = [(0, 0.0)]
     with pytest.raises(strobes.MeasurementError):
         strobes.hold_figures(table(signals), 1.8)
+
+
+def coarsened(columns, start, stop):
+    """The same columns with every sample strictly between start and stop taken out."""
+    keep = [index for index, moment in enumerate(columns["time"]) if not start < moment < stop]
+    return {name: [values[index] for index in keep] for name, values in columns.items()}
+
+
+def test_gap_inside_a_coarse_step_is_not_read():
+    print("one 0.6 ns time step across aa's fall and the hold's return")
+    columns = coarsened(table(hold_signals(20 * NS, 61 * NS, 21.5 * NS, 60.2 * NS, 121.5 * NS, 160.2 * NS)),
+                        60.0 * NS, 60.6 * NS)
+    with pytest.raises(strobes.ResolutionError):
+        strobes.hold_gaps(columns, "hold", ["aa", "ba"], 0.9)
+
+
+def test_fine_steps_away_from_the_edges_do_not_matter():
+    columns = coarsened(table(hold_signals(20 * NS, 61 * NS, 21.5 * NS, 60.2 * NS, 121.5 * NS, 160.2 * NS)),
+                        30.0 * NS, 50.0 * NS)
+    releases, returns = strobes.hold_gaps(columns, "hold", ["aa", "ba"], 0.9)
+    assert min(gap for _, _, gap in returns) == pytest.approx(0.8 * NS, abs=0.02 * NS)
+
+
+def test_step_width_at_a_moment():
+    time = [0.0, 1.0, 3.0, 3.5]
+    assert strobes.step_at(time, 2.0) == pytest.approx(2.0)
+    assert strobes.step_at(time, 3.2) == pytest.approx(0.5)
+    assert strobes.step_at(time, 0.5) == pytest.approx(1.0)
