@@ -38,14 +38,14 @@ From the project's root, run::
    make crossings
 
 This runs ``signoff sim crossings/kunpipe.toml BENCH --corner CROSSING -j 2`` for every bench
-below at both crossings, one run at a time, and prints each run's figures as it goes. Each run
+below at both crossings, four runs at a time, and prints each run's figures when all have ended. Each run
 leaves its deck, log and the command's output (``sim.log``) in
 ``build/signoff/crossings-BENCH-CROSSING``. The target fails if any run exits with an error or
 prints no figures. To run some benches again, name them::
 
    make crossings CROSSING_BENCHES="clock_overlap"
 
-The whole set takes about 30 minutes, most of it in ``supply``, ``front_settle`` and ``comparator_speed``.
+The four benches of the last run took 30 minutes of wall time together, most of it in ``rsd_threshold`` (23 to 26 minutes of CPU a crossing) and ``supply``.
 
 Results
 -------
@@ -53,9 +53,13 @@ Results
 The table below comes from ``make crossings`` at commit 934f8ae, with fc_ota and front_array drawn and
 extracted (C only) and every other block on its schematic. ``front_settle`` at ``slow_low_rc`` was
 run again alone after the front array's layout changed during the first run, and ``supply`` was
-added to the set and run after the others. The crossing configuration has no rows, so the last
-column compares each figure with the row that ``signoff/kunpipe.limits.toml`` (the specification's)
-or ``signoff/kunpipe.toml`` (the project's) holds at the sign-off corners.
+added to the set and run after the others. ``flash_threshold``, ``rsd_threshold``, ``front_settle``
+and ``supply`` were run again at commit 36cdbbd (``make crossings CROSSING_BENCHES="rsd_threshold
+supply flash_threshold front_settle"``), after the threshold decks, the RSD stage's switches from
+the front output and the hold interlock changed, and their rows below are from that run. The crossing
+configuration has no rows, so the last column compares each figure with the row that
+``signoff/kunpipe.limits.toml`` (the specification's) or ``signoff/kunpipe.toml`` (the project's)
+holds at the sign-off corners.
 
 .. list-table::
    :header-rows: 1
@@ -108,14 +112,14 @@ or ``signoff/kunpipe.toml`` (the project's) holds at the sign-off corners.
      - yes
    * - ``front_settle``
      - ``slow_low_rc``
-     - error_mv 0.0018, residue_v 0.8003
+     - error_mv 0.0111, residue_v 0.8003
      - specification, front_settle, at most 2 mV
      - yes
    * - ``front_settle``
      - ``fast_high_rc``
-     - error_mv 1.619, residue_v 0.7975
+     - error_mv 2.024, residue_v 0.7976
      - specification, front_settle, at most 2 mV
-     - yes
+     - no
    * - ``rsd_ota_ac``
      - ``slow_low_rc``
      - pm_deg 84.46, cm_pm_deg 84.78, dc_gain_db 74.86
@@ -166,6 +170,26 @@ or ``signoff/kunpipe.toml`` (the project's) holds at the sign-off corners.
      - ibias_ratio 1, cm_error_mv 3.01, residue_error_mv 2.16
      - specification, bias_startup (0.95 to 1.05), cm_startup (at most 10 mV); project, startup_residue (at most 20 mV)
      - yes
+   * - ``flash_threshold``
+     - ``slow_low_rc``
+     - threshold_error_mv 1.5625, read_margin_ns 1.49
+     - project, flash_threshold, at most 40 mV
+     - yes
+   * - ``flash_threshold``
+     - ``fast_high_rc``
+     - threshold_error_mv 1.5625, read_margin_ns 1.49
+     - project, flash_threshold, at most 40 mV
+     - yes
+   * - ``rsd_threshold``
+     - ``slow_low_rc``
+     - D1 -44.6 and +45.9, sets A and B -31.9 and +31.9, final -1.9, threshold_error_mv 45.9
+     - project, rsd_threshold, at most 50 mV
+     - yes
+   * - ``rsd_threshold``
+     - ``fast_high_rc``
+     - D1 +18.9 and -21.4, sets A and B +13.1 and -13.1, final -1.9, threshold_error_mv 21.4
+     - project, rsd_threshold, at most 50 mV
+     - yes
    * - ``clock_overlap``
      - ``slow_low_rc``
      - gap_ns 5.345, early_ns 7.261
@@ -178,26 +202,42 @@ or ``signoff/kunpipe.toml`` (the project's) holds at the sign-off corners.
      - yes
    * - ``supply``
      - ``slow_low_rc``
-     - strobe_margin_ns 2.657, idd_ua 143.5
-     - project, strobe_margin, at least 1 ns; specification, supply_current (at most 240 uA)
+     - strobe_margin_ns 2.644, idd_ua 143.9, hold_gap_ns 1.214
+     - project, strobe_margin (at least 1 ns) and hold_gap (at least 0.5 ns); specification, supply_current (at most 240 uA)
      - yes
    * - ``supply``
      - ``fast_high_rc``
-     - strobe_margin_ns 4.983, idd_ua 127.4
-     - project, strobe_margin, at least 1 ns; specification, supply_current (at most 240 uA)
-     - yes
+     - strobe_margin_ns 4.988, idd_ua 127.6, hold_gap_ns 0.024 from an edge that one time step
+       covered (1.28 from the reference setting)
+     - project, strobe_margin (at least 1 ns) and hold_gap (at least 0.5 ns); specification, supply_current (at most 240 uA)
+     - strobe margin and current yes, hold gap unresolved
 
-Every block worked at both crossings, and every figure that a row holds met it. Three figures come
-closer to their limits here than at any sign-off corner:
+Every block worked at both crossings. Two figures miss the row that holds them at the sign-off
+corners, and both stand in ``signoff/pending``:
+
+- The front residue error at ``fast_high_rc`` is 2.024 mV against the 2 mV row. It was 1.62 mV
+  before the two switches from the front output to the RSD comparators grew to four times ``tgate``,
+  which D1 needs (``doc/failures/d1-front-kick.md``), so the extra load on the front output costs
+  0.4 mV there. The worst sign-off figure is 1.40 mV at slow. No mend has been tried yet.
+- At one edge of the ``supply`` run at ``fast_high_rc`` (the fall of AA at 4563.4 ns, the end of the
+  first conversion's last amplify phase), the bench's solver (gear, ``xtrtol=3``) took one 0.37 ns
+  step across the fall of P1, AA, the three delay cells and HOLD's return, so the gap read 0.024 ns.
+  The same first 4.8 us with the reference setting (gear, reltol=1e-4, trtol 1) read 1.28 ns for the
+  smallest gap and 1.31 ns at that edge. The strobe step now leaves the hold figures out wherever a
+  time step at either edge of a gap is longer than 0.125 ns, so such an edge fails the row instead of
+  reading a number. In the supply runs at the sign-off corners on the hold interlock's own commits
+  (9aaa36b to cfe5590), the steps at those edges were at most 67 ps.
+
+Three figures come closer to their limits here than at any sign-off corner:
 
 - The ladder's mid-tap resistance at ``fast_high_rc`` is 38754 ohm, 3% under the 40000 ohm row,
   because high resistors at 85 C give the highest resistance of any case run. The slow corner gives
   36304 ohm.
-- The front residue error at ``fast_high_rc`` is 1.62 mV against the 2 mV row. The last clean-clone
-  CI run gave 1.14 mV at the slow corner as the worst sign-off figure.
+- D1's threshold at ``slow_low_rc`` is 45.9 mV from nominal, against 42.0 mV at the slow corner and
+  the 50 mV row. The reference taps' kick sets it, not the signal path.
 - The window from an early phase's fall to its late phase's fall is 7.26 ns at ``slow_low_rc``,
   about the fast corner's 7.2 ns, because low resistors shorten the delay leaf while slow
-  transistors lengthen the gates. The strobes keep 2.66 ns from the window's edges there, against
+  transistors lengthen the gates. The strobes keep 2.64 ns from the window's edges there, against
   2.73 ns at the fast corner.
 
 The comparator bench contains no kit resistors or capacitors, so its figures at ``slow_low_rc`` are
@@ -205,4 +245,5 @@ those of the slow corner. Its rsd_threshold_error_mv of -49.7 mV there is the lo
 is held by no row. The RSD comparators' thresholds inside the stage are the row ``rsd_threshold``.
 
 Run ``make crossings CROSSING_BENCHES="clock_overlap supply"`` again after any change to
-``cells/clockgen.spice``, ``cells/rcdelay.spice`` or ``netlist/strobes.spice``.
+``cells/clockgen.spice``, ``cells/rcdelay.spice``, ``netlist/strobes.spice`` or the RSD stage's
+gating.
