@@ -341,12 +341,12 @@ A reading of the changed plan against the landed netlists, logic and benches, wi
      - The trim's rounds times one contended conversion came to 66 to 70 minutes a corner, and the
        first RSD decision adds searches.
      - blocks CI
-     - The trim runs six conversions at once a corner, so each search round and the final
-       conversions take one or two waves, and its time-out of 100 minutes ends a stuck trim inside
-       CI's time. ``flash_threshold`` runs its trials without a reset and reads 1.5 ns after the
+     - Not met. ``flash_threshold`` runs its trials without a reset and reads 1.5 ns after the
        strobe (5.6 to 7.5 CPU-minutes a corner), and ``rsd_threshold`` searches D1 in a deck of its
-       own and the later decisions behind the stand-in (17 to 19 CPU-minutes a corner, over the
-       15 planned). The conversions still take about 27,000 to 31,000 iterations each.
+       own and the later decisions behind the stand-in (17 to 19 CPU-minutes a corner, over the 15
+       planned). The conversions keep the default chgtol (R34) and take about 27,000 to 31,000
+       iterations each, so the trim's rounds take longer than before. The trim's time-out of 115
+       minutes ends a stuck trim inside CI's 120 (``doc/simulation.md``).
      - CI wall time printed by ``.ci/run``; ``cpu-time`` in ``signoff/pending``.
    * - R33
      - Nothing said what CAL falling or RESET_N does to a running search.

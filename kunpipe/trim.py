@@ -43,10 +43,9 @@ STEP = "10n"
 # Decisions of each search taken in one round of parallel conversions
 LOOKAHEAD = 2
 
-# Conversions that one bench runs at once. Six cover every search round and the final eleven in two
-# waves, so no lone conversion holds up a round. Each takes about 0.85 GB, and the three corners
-# run together, so the trim holds at most about 16 GB.
-WORKERS = 6
+# Conversions that one bench runs at once: each takes about 0.85 GB, and the three corners run together
+# beside the other benches on the same 8 cores, so more at once only splits the cores further
+WORKERS = 4
 
 PINS = ["code9", "code8", "code7", "code6", "code5", "code4", "code3", "code2", "code1", "code0", "fine2", "fine1", "fine0"]
 FLASH = ["q1", "q2", "q3", "q4", "q5", "q6"]

@@ -28,43 +28,39 @@ RESET_N, START, CAL, CAL_SEL, TRIM_* ---------------------->| cycles, digits, co
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 224f900, on 2026-12-21, with an empty HOME, which took 4307 s. Nothing else ran on the machine beside it. Every bench that uses fc_ota or front_array simulated their C-only extraction, and every other block its schematic. Both drawn cells ended SIGNOFF PASS in their own configurations (DRC, LVS and one row each: the array's summing-node capacitance to fixed nodes, at most 100 fF, and the OTA's DC gain in unity feedback, at least 66 dB). The converter's configuration ended SIGNOFF OPEN, and every row that it did not meet is listed in `signoff/pending`.
+The figures below come from `.ci/run` on a clean clone of commit a8dfbb6, on 2026-12-22, with an empty HOME and nothing else running on the machine. It took 6058 s. Every bench that uses fc_ota or front_array simulated their C-only extraction, and every other block its schematic. Both drawn cells ended SIGNOFF PASS in their own configurations (DRC, LVS and one row each). The converter's configuration ended SIGNOFF FAIL on time alone: the trim bench at tt and slow was still in its final conversions at its 100-minute time-out, and `rsd_threshold`, which started 45 minutes into the run, passed its 40-minute time-out at every corner during its second deck. Both time-outs have been raised since (115 and 80 minutes) and no CI has run with them. `signoff/pending` lists every other row that the run did not meet.
 
-The trim bench in the same run:
+The trim bench at fast in that run found offset code 12 and Ref2 code 10, and left 0.31 LSB of offset, 0.40 LSB of gain error and 1 LSB of largest code error, with a flash digit of 3 in every gain-search conversion. Its tt run on commit 764d104 (`signoff sim`, before the D1 switches and the hold interlock were merged) gave 0.19 LSB, 0.53 LSB and 1 LSB with codes 12 and 12. The D1 searches of `rsd_threshold` finished in the same CI run and read 10.3 mV (tt), 42.0 mV (slow) and 19.0 mV (fast) against the 50 mV row. The `supply` bench of that run printed 137.8 uA at tt (the row), 183.7 uA at fast and 102.5 uA at slow.
 
-| Figure | tt | slow | fast | Limit |
-|---|---|---|---|---|
-| Offset DAC code found | 12 | 12 | 12 | |
-| Ref2 trim code found | 12 | 12 | 10 | |
-| Offset after trim | 0.19 LSB | 0.06 LSB | 0.31 LSB | 1 LSB |
-| Gain error after trim | 0.53 LSB | 0.40 LSB | 0.40 LSB | 2 LSB |
-| Largest code error at the 8 inputs | 1 LSB | 1 LSB | 1 LSB | 2 LSB |
-| Flash digit at T14/T2 in every gain-search conversion | 3 | 3 | 3 | 3 |
+The 200-sample capacitor-ratio run of that CI (tt, extracted array) gave these sigmas, beside the kit's mismatch coefficient of 0.47% over the square root of the area in um2:
 
-Supply current at the fast corner, printed by the same run's `supply` bench and held by no row: 183.5 uA (137.6 uA at tt, 102.1 uA at slow).
+| Ratio | Measured sigma | From the kit's coefficient |
+|---|---|---|
+| Front DAC unit over the feedback unit (six) | 0.050 to 0.057% | 0.062% for 20 sub-units of 2.4 by 2.4 um, about 0.057% with the routing coupling |
+| Front half unit over half the feedback unit (twelve) | 0.061 to 0.068% | 0.076% for 10 sub-units against 20, less with the coupling |
 
 All rows of the converter's configuration, as the run printed them (signoff calls every run "on the schematic"; the rows marked extracted layout and every bench that contains the front MDAC ran with it extracted):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Corrected code at 8 DC inputs within plus and minus 0.75 V, after trim, largest error (transistors, typical) | at most 2 | 1 | LSB | tt | 1 | 1 | met |
-| Corrected code at 8 DC inputs within plus and minus 0.75 V, after trim, largest error (transistors) | at most 2 | 1 | LSB | tt | 1 | 1 | met |
-| Offset after trim without averaging, from 20 mV injected at the input and 3% on Ref2 (transistors) | at most 1 | 0.3125 | LSB | fast | 0.0625 | 0.3125 | met |
-| Gain error after trim without averaging, from 20 mV injected at the input and 3% on Ref2 (transistors) | at most 2 | 0.53333 | LSB | tt | 0.4 | 0.53333 | met |
-| Front OTA DC gain (extracted layout) | at least 66 | 69.553 | dB | fast | 69.553 | 75.423 | met |
-| Front OTA phase margin in its feedback network (extracted layout) | at least 55 | 86.189 | deg | fast | 86.189 | 87.035 | met |
-| Front residue error 400 ns into the amplify phase, from its final value (extracted layout) | at most 2 | 1.2401 | mV | slow | 0.0633 | 1.2401 | met |
-| Supply current at 100 kS/s (transistors, typical) | at most 240 | 137.6 | uA | tt | 137.6 | 137.6 | met |
-| Supply current at 100 kS/s, stretch (transistors, typical) | at most 160 | 137.6 | uA | tt | 137.6 | 137.6 | met (stretch) |
-| Front OTA common-mode loop phase margin | at least 45 | 84.594 | deg | slow | 84.594 | 85.38 | met |
-| RSD OTA phase margin in its feedback network | at least 45 | 84.139 | deg | fast | 84.139 | 85.162 | met |
-| RSD OTA common-mode loop phase margin | at least 45 | 83.972 | deg | slow | 83.972 | 84.752 | met |
-| Ref2 phase margin with its decoupling and DAC load | at least 45 | 58.105 | deg | fast | 58.105 | 66.481 | met |
-| Bias current after supply ramps, over its operating-point value | at least 0.95, at most 1.05 | 1 |  | slow | 1 | 1 | met |
-| Largest stage output common-mode error from T7 at the first amplify phase after a 1 us supply ramp and reset | at most 10 | 6.3305 | mV | slow | 1.4913 | 6.3305 | met |
-| Natural offset at the converter input, 3 sigma about the mean, so that 20 mV injected stays inside the offset DAC range | at least -8, at most 8 | 7.067 | mV | tt, 3sigma of 30 samples | -5.5208 | 7.067 | met |
-| Natural error of VR2 and the gain path, 3 sigma about the mean, so that 3% injected stays inside the Ref2 trim range | at least -1.3, at most 1.3 | 0.85076 | % | tt, 3sigma of 30 samples | -0.84026 | 0.85076 | met |
-| Comparator offset, 3 sigma about the mean, inside the flash's 100 mV redundancy | at least -30, at most 30 | -21.508 | mV | tt, 3sigma of 30 samples | -21.508 | 17.025 | met |
+| Corrected code at 8 DC inputs within plus and minus 0.75 V, after trim, largest error (transistors, typical) | at most 2 |  | LSB |  |  |  | not measured |
+| Corrected code at 8 DC inputs within plus and minus 0.75 V, after trim, largest error (transistors) | at most 2 |  | LSB |  |  |  | not measured |
+| Offset after trim without averaging, from 20 mV injected at the input and 3% on Ref2 (transistors) | at most 1 |  | LSB |  |  |  | not measured |
+| Gain error after trim without averaging, from 20 mV injected at the input and 3% on Ref2 (transistors) | at most 2 |  | LSB |  |  |  | not measured |
+| Front OTA DC gain (extracted layout) | at least 66 | 69.553 | dB | fast | 69.553 | 75.423 | met on the schematic |
+| Front OTA phase margin in its feedback network (extracted layout) | at least 55 | 86.189 | deg | fast | 86.189 | 87.035 | met on the schematic |
+| Front residue error 400 ns into the amplify phase, from its final value (extracted layout) | at most 2 | 1.3975 | mV | slow | 0.0811 | 1.3975 | met on the schematic |
+| Supply current at 100 kS/s (transistors, typical) | at most 240 | 137.77 | uA | tt | 137.77 | 137.77 | met on the schematic |
+| Supply current at 100 kS/s, stretch (transistors, typical) | at most 160 | 137.77 | uA | tt | 137.77 | 137.77 | met on the schematic (stretch) |
+| Front OTA common-mode loop phase margin | at least 45 | 84.594 | deg | slow | 84.594 | 85.38 | met on the schematic |
+| RSD OTA phase margin in its feedback network | at least 45 | 84.139 | deg | fast | 84.139 | 85.162 | met on the schematic |
+| RSD OTA common-mode loop phase margin | at least 45 | 83.972 | deg | slow | 83.972 | 84.752 | met on the schematic |
+| Ref2 phase margin with its decoupling and DAC load | at least 45 | 58.105 | deg | fast | 58.105 | 66.481 | met on the schematic |
+| Bias current after supply ramps, over its operating-point value | at least 0.95, at most 1.05 | 1 |  | slow | 1 | 1 | met on the schematic |
+| Largest stage output common-mode error from T7 at the first amplify phase after a 1 us supply ramp and reset | at most 10 | 6.3305 | mV | slow | 1.4913 | 6.3305 | met on the schematic |
+| Natural offset at the converter input, 3 sigma about the mean, so that 20 mV injected stays inside the offset DAC range | at least -8, at most 8 | 7.067 | mV | tt, 3sigma of 30 samples | -5.5208 | 7.067 | met on the schematic |
+| Natural error of VR2 and the gain path, 3 sigma about the mean, so that 3% injected stays inside the Ref2 trim range | at least -1.3, at most 1.3 | 0.85076 | % | tt, 3sigma of 30 samples | -0.84026 | 0.85076 | met on the schematic |
+| Comparator offset, 3 sigma about the mean, inside the flash's 100 mV redundancy | at least -30, at most 30 | -21.508 | mV | tt, 3sigma of 30 samples | -21.508 | 17.025 | met on the schematic |
 | Instances of 1000 with DNL within 0.8 LSB after trim (model) | at least 99 |  | % |  |  |  | not measured |
 | Instances of 1000 with INL within 1.5 LSB after trim (model) | at least 99 |  | % |  |  |  | not measured |
 | SNDR, -1 dBFS sine near 45 kHz, with kT/C noise and .noise estimates (model, slow corner at 85 C) | at least 57 |  | dB |  |  |  | not measured |
@@ -77,17 +73,19 @@ All rows of the converter's configuration, as the run printed them (signoff call
 | Worst hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst setup slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Ref2 trim step, 0.15% of Vref within -2% and +5%, mean over codes 0 to 32 and 32 to 63 | at least 0.147, at most 0.1575 | 0.15141 | % | fast | 0.15141 | 0.15243 | met |
-| VR2 error at the end of each amplify phase under the switched DAC load | at most 0.15 | 0.0632 | mV | tt | 0.0064 | 0.0632 | met |
-| Comparator decision at 1 mV overdrive | at most 5 | 1.3743 | ns | slow | 0.596 | 1.3743 | met |
-| Largest error of a flash comparator's threshold inside the front end, kickback and timing included | at most 40 | 1.5625 | mV | tt | 1.5625 | 1.5625 | met |
-| Largest error of an RSD comparator's threshold inside the stage, from plus or minus 0.2 V | at most 50 | 31.25 | mV | slow | 6.25 | 31.25 | met |
-| Smallest margin of a comparator strobe to its window's edges at the switch gates | at least 1 | 2.7313 | ns | fast | 2.7313 | 4.5263 | met |
-| Front DAC unit over the feedback unit, sigma over the mismatch samples | at most 0.06 | 0.04011 | % | tt, sigma of 30 samples | 0.04011 | 0.04011 | met |
-| Largest error of the -0.8 and +0.8 V stage residues at the first amplify phase after the supply ramp | at most 20 | 5.7772 | mV | fast | 1.1296 | 5.7772 | met |
-| input_mux on-resistance over 0.5 to 1.3 V | at most 1000 | 608.41 | ohm | slow | 205.92 | 608.41 | met |
-| Non-overlap between P1/P1E and P2/P2E | at least 3 | 4.6581 | ns | fast | 4.6581 | 8.2607 | met |
-| Main ladder mid-tap resistance | at most 40000 | 36304 | ohm | slow | 29021 | 36304 | met |
+| Ref2 trim step, 0.15% of Vref within -2% and +5%, mean over codes 0 to 32 and 32 to 63 | at least 0.147, at most 0.1575 | 0.15141 | % | fast | 0.15141 | 0.15243 | met on the schematic |
+| VR2 error at the end of each amplify phase under the switched DAC load | at most 0.15 | 0.0632 | mV | tt | 0.0064 | 0.0632 | met on the schematic |
+| Comparator decision at 1 mV overdrive | at most 5 | 1.3743 | ns | slow | 0.596 | 1.3743 | met on the schematic |
+| Largest error of a flash comparator's threshold inside the front end, kickback and timing included | at most 40 | 1.5625 | mV | tt | 1.5625 | 1.5625 | met on the schematic |
+| Largest error of an RSD comparator's threshold inside the stage, from plus or minus 0.2 V | at most 50 |  | mV |  |  |  | not measured |
+| RSD OTA DC gain in its feedback network over plus and minus 0.7 V of output difference | at least 72.4 | 66.312 | dB | fast | 66.312 | 72.83 | missed on the schematic |
+| Smallest margin of a comparator strobe to its window's edges at the switch gates | at least 1 | 2.7303 | ns | fast | 2.7303 | 4.5368 | met on the schematic |
+| Smallest gap at half supply between the RSD summing-node hold and the amplify switches AA and BA at their gates, in either order. 0.5 ns covers the 10 to 90% edges of the two gates of each pair together at the slow corner (at most 0.29 ns), so one switch is off before the other starts to conduct | at least 0.5 | 1.0532 | ns | fast | 1.0532 | 1.3498 | met on the schematic |
+| Front DAC unit over the feedback unit, sigma over the mismatch samples | at most 0.06 | 0.056285 | % | tt, sigma of 200 samples | 0.056285 | 0.056285 | met on the schematic |
+| Largest error of the -0.8 and +0.8 V stage residues at the first amplify phase after the supply ramp | at most 20 | 5.7772 | mV | fast | 1.1296 | 5.7772 | met on the schematic |
+| input_mux on-resistance over 0.5 to 1.3 V | at most 1000 | 608.41 | ohm | slow | 205.92 | 608.41 | met on the schematic |
+| Non-overlap between P1/P1E and P2/P2E | at least 3 | 4.6581 | ns | fast | 4.6581 | 8.2607 | met on the schematic |
+| Main ladder mid-tap resistance | at most 40000 | 36304 | ohm | slow | 29021 | 36304 | met on the schematic |
 
 ## Set-up
 

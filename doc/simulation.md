@@ -39,7 +39,19 @@ Gear with `xtrtol=5` was run on the same 7 cases at fast only, against the same 
 
 ## Run times
 
-RUN_TIMES
+| Run | Measured | Budget |
+|---|---|---|
+| One test-mode conversion of 7.2 us, trap with `xtrtol=5`, five runs sharing the cores, schematic, commit 547903d | 137 s of analysis, 19 s a simulated us | 12 s a us |
+| Trim bench at three corners together in `.ci/run` of commit 224f900, gear `xtrtol=3` with `chgtol=3e-14`, four conversions at once a corner, nothing beside it | 66.5 to 70.5 minutes | 40 minutes of rounds |
+| Whole `.ci/run` of commit 224f900 on 8 cores, nothing beside it | 4307 s | 60 minutes, aim 30 |
+| Trim bench at tt alone (`signoff sim`), commit 764d104, gear `xtrtol=3`, six conversions at once, beside two to seven helper runs | 44 minutes of wall time, 142 CPU-minutes for 29 conversions | |
+| `rsd_threshold` with D1, three corners together beside 7 or 8 other runs (load 10 to 11), commit 608e897 | 18.9 to 19.3 CPU-minutes a corner | 15 CPU-minutes a corner |
+| `flash_threshold` without a reset between trials, load about 10, commit 356b94b | 5.6 to 7.5 CPU-minutes a corner | 15 CPU-minutes a corner |
+| Whole `.ci/run` of commit a8dfbb6 on 8 cores, nothing beside it, trim with six conversions at once a corner and a 100-minute time-out | 6058 s, SIGNOFF FAIL: trim fast 97 minutes, tt and slow past the time-out, `rsd_threshold` past its 40 minutes | 60 minutes, aim 30 |
+
+One whole-converter run holds about 0.85 GB, so the trim's four conversions at once a corner hold about 10 GB at three corners. An earlier run with one conversion per code of a round at three corners, eleven at once, was stopped by the kernel's out-of-memory killer.
+
+With 13 to 16 runs sharing the 8 cores in that CI run, a trim round of three conversions a corner took 10 to 14 minutes of wall time, against about 5.5 minutes in the tt run with four to seven. The trim has since gone back to four conversions at once a corner, and its time-out to 115 minutes, and `rsd_threshold` starts with the trim; no CI has run with those settings.
 
 ## Earlier convergence runs
 
