@@ -28,7 +28,7 @@ RESET_N, START, CAL, CAL_SEL, TRIM_* ---------------------->| cycles, digits, co
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit a8dfbb6, on 2026-12-22, with an empty HOME and nothing else running on the machine. It took 6058 s. Every bench that uses fc_ota or front_array simulated their C-only extraction, and every other block its schematic. Both drawn cells ended SIGNOFF PASS in their own configurations (DRC, LVS and one row each). The converter's configuration ended SIGNOFF FAIL on time alone: the trim bench at tt and slow was still in its final conversions at its 100-minute time-out, and `rsd_threshold`, which started 45 minutes into the run, passed its 40-minute time-out at every corner during its second deck. Both time-outs have been raised since (115 and 80 minutes) and no CI has run with them. `signoff/pending` lists every other row that the run did not meet.
+The figures below come from `.ci/run` on a clean clone of commit a8dfbb6, on 2026-12-22, with an empty HOME and nothing else running on the machine. It took 6058 s. Every bench that uses fc_ota or front_array simulated their C-only extraction, and every other block its schematic. Both drawn cells ended SIGNOFF PASS in their own configurations (DRC, LVS and one row each). The converter's configuration ended SIGNOFF FAIL on time alone: the trim bench at tt and slow was still in its final conversions at its 100-minute time-out, and `rsd_threshold`, which started 45 minutes into the run, passed its 40-minute time-out at every corner during its second deck. Both time-outs have been raised since (115 and 80 minutes), and no CI has finished with them. `signoff/pending` lists every other row that the run did not meet.
 
 The trim bench at fast in that run found offset code 12 and Ref2 code 10, and left 0.31 LSB of offset, 0.40 LSB of gain error and 1 LSB of largest code error, with a flash digit of 3 in every gain-search conversion. Its tt run on commit 764d104 (`signoff sim`, before the D1 switches and the hold interlock were merged) gave 0.19 LSB, 0.53 LSB and 1 LSB with codes 12 and 12. The D1 searches of `rsd_threshold` finished in the same CI run and read 10.3 mV (tt), 42.0 mV (slow) and 19.0 mV (fast) against the 50 mV row. The `supply` bench of that run printed 137.8 uA at tt (the row), 183.7 uA at fast and 102.5 uA at slow.
 

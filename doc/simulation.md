@@ -51,7 +51,7 @@ Gear with `xtrtol=5` was run on the same 7 cases at fast only, against the same 
 
 One whole-converter run holds about 0.85 GB, so the trim's four conversions at once a corner hold about 10 GB at three corners. An earlier run with one conversion per code of a round at three corners, eleven at once, was stopped by the kernel's out-of-memory killer.
 
-With 13 to 16 runs sharing the 8 cores in that CI run, a trim round of three conversions a corner took 10 to 14 minutes of wall time, against about 5.5 minutes in the tt run with four to seven. The trim has since gone back to four conversions at once a corner, and its time-out to 115 minutes, and `rsd_threshold` starts with the trim; no CI has run with those settings.
+With 13 to 16 runs sharing the 8 cores in that CI run, a trim round of three conversions a corner took 10 to 14 minutes of wall time, against about 5.5 minutes in the tt run with four to seven. The trim has since gone back to four conversions at once a corner, its time-out is 115 minutes and that of `rsd_threshold` 80, and no CI has finished with those settings.
 
 ## Earlier convergence runs
 

@@ -4,10 +4,10 @@ The clean-clone `.ci/run` of commit a8dfbb6 ran 6058 s and ended SIGNOFF FAIL on
 
 ## Cause
 
-With the default chgtol (`doc/failures/chgtol-skipped-regeneration.md`) a conversion takes 26,000 to 31,000 iterations, about a third more than before. The trim ran six conversions at once a corner, so 13 to 16 runs shared the 8 cores, and a search round of three conversions took 10 to 14 minutes of wall time against about 5.5 minutes with fewer runs beside it. `rsd_threshold` is listed after the other benches, so it started 45 minutes into the run and then shared the cores with the trim's last rounds.
+With the default chgtol (`doc/failures/chgtol-skipped-regeneration.md`) a conversion takes 26,000 to 31,000 iterations, about a third more than before. The trim ran six conversions at once a corner, so 13 to 16 runs shared the 8 cores, and a search round of three conversions took 10 to 14 minutes of wall time against about 5.5 minutes with fewer runs beside it. `rsd_threshold` started 45 minutes into the run and then shared the cores with the trim's last rounds.
 
 ## Fix
 
 - The trim runs four conversions at once a corner again, and its time-out is 115 minutes, which still ends a stuck trim inside CI's 120.
-- `rsd_threshold` is listed right after the trim, so it starts with it, and its time-out is 80 minutes.
-- No CI has run with these settings. CI stays far over its 60 minutes, and `cpu-time` in `signoff/pending` carries the measurement.
+- `rsd_threshold` has a time-out of 80 minutes. Listing it right after the trim in `signoff/kunpipe.toml` did not make it start earlier: in a later CI run it had not started two minutes in, while `supply`, `front_settle` and `startup` had.
+- No CI has finished with these settings. CI stays far over its 60 minutes, and `cpu-time` in `signoff/pending` carries the measurement.
