@@ -30,25 +30,31 @@ def shifts(readings, solver, reference="reference"):
     return max(abs(readings[(case, solver)] - readings[(case, reference)]) for case, _, _ in CASES)
 
 
-def main():
+def main(arguments):
+    unknown = [name for name in arguments if name not in trim.SOLVERS]
+    if unknown:
+        print(f"unknown solver settings {unknown}", flush=True)
+        return 2
     bench = trim.Bench(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                        float(os.environ["SIGNOFF_VDD"]))
-    # The reference against the bench's own setting; other settings were compared once and recorded
-    solvers = ["reference", trim.SOLVER]
+    # The reference against the bench's own setting and any candidates named on the command line
+    candidates = [trim.SOLVER] + [name for name in arguments if name != trim.SOLVER]
+    solvers = ["reference"] + candidates
     # Start the slow references first, so that the bench's own conversions fill the gaps
     jobs = [(volts, OFFSET_CODE, REF_CODE, True, select, f"{case}_{solver}", solver)
             for solver in solvers for case, volts, select in CASES]
     print(f"convergence: {len(jobs)} conversions at {os.environ.get('SIGNOFF_CORNER', 'no corner')}", flush=True)
     results = bench.convert_many(jobs)
     readings = {(job[5].rsplit("_", 1)[0], job[6]): result["x"] for job, result in zip(jobs, results)}
-    for case, volts, select in CASES:
-        shift = readings[(case, trim.SOLVER)] - readings[(case, "reference")]
-        print(f"{case}_shift_lsb = {shift:.4f}")
-    fast = shifts(readings, trim.SOLVER)
-    print(f"{trim.SOLVER}_shift_lsb = {fast:.4f}")
-    print(f"{trim.SOLVER} solver {'within' if fast <= BOUND else 'beyond'} 1/8 LSB of the reference", flush=True)
+    for solver in candidates:
+        for case, volts, select in CASES:
+            shift = readings[(case, solver)] - readings[(case, "reference")]
+            print(f"{case}_{solver}_shift_lsb = {shift:.4f}")
+        largest = shifts(readings, solver)
+        print(f"{solver}_shift_lsb = {largest:.4f}")
+        print(f"{solver} solver {'within' if largest <= BOUND else 'beyond'} 1/8 LSB of the reference", flush=True)
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

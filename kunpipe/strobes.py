@@ -20,17 +20,8 @@ RESET = "reset_n"
 # A switch edge further than this from a strobe belongs to another window
 REACH = 50e-9
 
-# A hold gap is read only where the time steps at both of its edges are this short, a quarter of
-# the hold_gap row. At one edge at fast_high_rc a single 0.37 ns step of the bench's solver covered
-# the whole interlock and read 0.02 ns, where the reference setting read 1.3 ns.
-RESOLUTION = 0.125e-9
-
 
 class MeasurementError(RuntimeError):
-    pass
-
-
-class ResolutionError(MeasurementError):
     pass
 
 
@@ -117,8 +108,9 @@ def hold_gaps(columns, hold, amplify, level, start=0.0):
 
     A release gap runs from the hold's fall to an amplify switch's rise, and a return gap from
     an amplify switch's fall to the hold's rise. A switch that closes while the hold is still on,
-    or a hold that returns while the switch is still on, gives a negative gap. Amplify edges
-    before start are left out.
+    or a hold that returns while the switch is still on, gives a negative gap. Each gap is taken
+    less the two time steps in which its edges cross, since either crossing may lie anywhere
+    inside its step, so a coarse step can only shrink it. Amplify edges before start are left out.
     """
     for name in [hold] + amplify:
         if name not in columns:
@@ -134,18 +126,14 @@ def hold_gaps(columns, hold, amplify, level, start=0.0):
             return False
         return last_rise is None or last_fall > last_rise
 
-    def gap(name, moment, edges, before, what):
+    def separation(name, moment, edges, before, what):
         if before:
             found = max((edge for edge in edges if edge <= moment), default=None)
         else:
             found = min((edge for edge in edges if edge > moment), default=None)
         if found is None or abs(found - moment) > REACH:
             raise MeasurementError(f"{name} {what} at {moment * 1e9:.2f} ns with no edge of {hold} near it")
-        coarse = max(step_at(time, moment), step_at(time, found))
-        if coarse > RESOLUTION:
-            raise ResolutionError(f"{name} {what} at {moment * 1e9:.2f} ns in a time step of {coarse * 1e9:.3f} ns,"
-                                  f" too coarse to read its gap to {hold}")
-        return abs(found - moment)
+        return abs(found - moment), step_at(time, moment) + step_at(time, found)
 
     # A rise pairs with HOLD's fall before it, a fall with HOLD's rise after it, and the other way round
     # when HOLD is still high, which is an overlap
@@ -156,9 +144,11 @@ def hold_gaps(columns, hold, amplify, level, start=0.0):
                 if moment < start:
                     continue
                 if hold_low(moment):
-                    found.append((name, moment, gap(name, moment, edges, rising, what)))
+                    apart, steps = separation(name, moment, edges, rising, what)
+                    found.append((name, moment, apart - steps))
                 else:
-                    found.append((name, moment, -gap(name, moment, edges, not rising, what)))
+                    apart, steps = separation(name, moment, edges, not rising, what)
+                    found.append((name, moment, -apart - steps))
     if not releases or not returns:
         raise MeasurementError(f"no amplify phase of {', '.join(amplify)} in the waveforms")
     return releases, returns
@@ -174,9 +164,9 @@ def hold_figures(columns, vdd):
         raise MeasurementError(f"{RESET} is never released")
     releases, returns = hold_gaps(columns, HOLD, AMPLIFY, vdd / 2, start=released[0])
     for name, moment, gap in releases:
-        print(f"strobes: {name} closes {gap * 1e9:.3f} ns after the hold lets go, at {moment * 1e9:.1f} ns")
+        print(f"strobes: {name} closes at least {gap * 1e9:.3f} ns after the hold lets go, at {moment * 1e9:.1f} ns")
     for name, moment, gap in returns:
-        print(f"strobes: the hold returns {gap * 1e9:.3f} ns after {name} opens, at {moment * 1e9:.1f} ns")
+        print(f"strobes: the hold returns at least {gap * 1e9:.3f} ns after {name} opens, at {moment * 1e9:.1f} ns")
     figures = {"hold_release_ns": min(gap for _, _, gap in releases) * 1e9,
                "hold_return_ns": min(gap for _, _, gap in returns) * 1e9}
     figures["hold_gap_ns"] = min(figures.values())
@@ -195,12 +185,8 @@ def main(path, vdd):
         figures[f"{group}_late_ns"] = worst_late * 1e9
     figures["strobe_margin_ns"] = min(figures.values())
 
-    # Leave the hold figures out where the time steps cannot resolve them, so that their row fails
     print("strobes: measuring the summing-node hold against the amplify switches", flush=True)
-    try:
-        figures.update(hold_figures(columns, vdd))
-    except ResolutionError as error:
-        print(f"strobes: no hold gap figures: {error}", flush=True)
+    figures.update(hold_figures(columns, vdd))
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
 

@@ -35,13 +35,15 @@ SOLVERS = {
     "reference": ("klu method=gear reltol=1e-4", None),
     "gear": ("klu method=gear reltol=1e-3", None),
     "gear3": ("klu method=gear reltol=1e-3", 3),
+    "gear5": ("klu method=gear reltol=1e-3", 5),
     "trap5": ("klu method=trap reltol=1e-3", 5),
 }
 SOLVER = "gear3"
 STEP = "10n"
 
-# Decisions of each search taken in one round of parallel conversions
-LOOKAHEAD = 2
+# Decisions of each search taken in one round: one, so that every search step costs one
+# conversion, and the last round also reads the pair around the crossing
+LOOKAHEAD = 1
 
 # Conversions that one bench runs at once: each takes about 0.85 GB, and the three corners run together
 # beside the other benches on the same 8 cores, so more at once only splits the cores further
@@ -116,8 +118,10 @@ def conversion_deck(header, cells, top, volts, offset_code, ref_code, test, sele
     """One conversion from the reset state. select: 0 input, 1 mid tap, 2 gain taps."""
     options, xtrtol = SOLVERS[solver]
     cal_sel = {0: 3, 1: 1, 2: 2}[select]
-    stop = FIRST_EDGE + PUBLISHED[test] * 1e-6 + 150e-9
-    probe = stop - 50e-9
+    # CODE settles within 1 ns of the publishing edge. Most of an edge's time steps come in the
+    # 20 ns after it, so the run ends 10 ns after that edge.
+    stop = FIRST_EDGE + PUBLISHED[test] * 1e-6 + 10e-9
+    probe = stop - 2e-9
     flash_at = FIRST_EDGE + 0.75e-6
     lines = [
         "* kunpipe trim step",

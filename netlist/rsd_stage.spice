@@ -37,18 +37,15 @@ XBLB BA LBN VSSD VSSD VDDD VDDD BLB sky130_fd_sc_hd__and2_1
 * Summing nodes held while idle and reset in every non-overlap
 * The reset clears the kick that a strobe leaves through the amplifying set's feedback unit.
 * HOLD and the amplify switches share their phase edges, so each waits for the other. AA and BA
-* close only after HOLD has let go, and HOLD returns only after both have opened. Three delay
-* cells in each path keep the gap near 1 ns at the fast corner, where two left 0.74 ns. The
-* falls of AA and BA still follow P1 and P2 alone and end the RSD windows.
+* close only after HOLD has let go, and HOLD returns only after both have opened. The falls of
+* AA and BA still follow P1 and P2 alone and end the RSD windows.
 XGHOLDQ P1 P2 RUN_P VSSD VSSD VDDD VDDD HOLDQ sky130_fd_sc_hd__o21ai_1
 XGAB AA BA VSSD VSSD VDDD VDDD AB sky130_fd_sc_hd__or2_1
-XDAB1 AB VSSD VSSD VDDD VDDD AB1 sky130_fd_sc_hd__dlygate4sd3_1
-XDAB2 AB1 VSSD VSSD VDDD VDDD AB2 sky130_fd_sc_hd__dlygate4sd3_1
-XDAB3 AB2 VSSD VSSD VDDD VDDD ABD sky130_fd_sc_hd__dlygate4sd3_1
+* 9.4 kohm into 200 fF: about 1.3 ns at the fast corner. Three kit delay cells in each path
+* gave the same gap but cost a sixth of a conversion's time steps with their slow inner nodes.
+XDAB AB ABD VDDD VSSD rcdelay l=20
 XGHOLD ABD HOLDQ VSSD VSSD VDDD VDDD HOLD sky130_fd_sc_hd__nor2b_1
-XDHOLD1 HOLD VSSD VSSD VDDD VDDD HOLD1 sky130_fd_sc_hd__dlygate4sd3_1
-XDHOLD2 HOLD1 VSSD VSSD VDDD VDDD HOLD2 sky130_fd_sc_hd__dlygate4sd3_1
-XDHOLD3 HOLD2 VSSD VSSD VDDD VDDD HOLDD sky130_fd_sc_hd__dlygate4sd3_1
+XDHOLD HOLD HOLDD VDDD VSSD rcdelay l=20
 
 XARRAY FOUTP FOUTN OUTP OUTN SUMP SUMN VR2 VREFN VTR
 + AF AR ACF AT AA AH AHB AL ALB BR BCF BT BA BH BHB BL BLB HOLD VDDA VSSA rsd_array

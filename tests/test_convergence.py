@@ -46,3 +46,7 @@ def test_missing_reading_fails():
     del values[("gain", trim.SOLVER)]
     with pytest.raises(ValueError):
         convergence.shifts(values, trim.SOLVER)
+
+
+def test_unknown_setting_fails_before_running():
+    assert convergence.main(["nosetting"]) == 2

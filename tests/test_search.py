@@ -77,7 +77,7 @@ def test_missing_reading_fails():
         search.Search(lambda codes: [float("nan") for code in codes], 512, rising=True).run()
 
 
-@pytest.mark.parametrize("lookahead, most", [(2, 5), (3, 9)])
+@pytest.mark.parametrize("lookahead, most", [(1, 3), (2, 5), (3, 9)])
 @pytest.mark.parametrize("offset_volts, vr2_error", [(0.0203, 0.03), (-0.0203, -0.03), (0.004, -0.012), (-0.031, 0.041)])
 def test_lookahead_finds_the_same_codes(offset_volts, vr2_error, lookahead, most):
     plain = Converter(offset_volts=offset_volts, vr2_error=vr2_error)

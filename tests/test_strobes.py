@@ -128,11 +128,11 @@ def hold_signals(hold_fall, hold_rise, amplify_rise, amplify_fall, other_rise, o
 
 
 def test_known_hold_gaps():
-    print("aa closes 1.5 ns after the hold lets go and opens 0.8 ns before it returns")
+    print("aa closes 1.5 ns after the hold lets go and opens 0.8 ns before it returns, less two 0.01 ns steps")
     columns = table(hold_signals(20 * NS, 61 * NS, 21.5 * NS, 60.2 * NS, 121.5 * NS, 160.2 * NS))
     releases, returns = strobes.hold_gaps(columns, "hold", ["aa", "ba"], 0.9)
-    assert [gap for _, _, gap in releases] == pytest.approx([1.5 * NS, 1.5 * NS], abs=0.02 * NS)
-    assert [gap for _, _, gap in returns] == pytest.approx([0.8 * NS, 0.8 * NS], abs=0.02 * NS)
+    assert [gap for _, _, gap in releases] == pytest.approx([1.48 * NS, 1.48 * NS], abs=0.005 * NS)
+    assert [gap for _, _, gap in returns] == pytest.approx([0.78 * NS, 0.78 * NS], abs=0.005 * NS)
     assert releases[0][:2] == ("aa", pytest.approx(21.5 * NS, abs=0.02 * NS))
     assert returns[1][:2] == ("ba", pytest.approx(160.2 * NS, abs=0.02 * NS))
 
@@ -141,23 +141,23 @@ def test_known_hold_gaps():
 def test_smallest_release_in_either_order(first, second):
     columns = table(hold_signals(20 * NS, 61 * NS, first, 60.2 * NS, second, 160.2 * NS))
     releases, returns = strobes.hold_gaps(columns, "hold", ["aa", "ba"], 0.9)
-    assert min(gap for _, _, gap in releases) == pytest.approx(1.2 * NS, abs=0.02 * NS)
-    assert max(gap for _, _, gap in releases) == pytest.approx(2.0 * NS, abs=0.02 * NS)
+    assert min(gap for _, _, gap in releases) == pytest.approx(1.18 * NS, abs=0.005 * NS)
+    assert max(gap for _, _, gap in releases) == pytest.approx(1.98 * NS, abs=0.005 * NS)
 
 
 @pytest.mark.parametrize("first, second", [(60.5 * NS, 159.0 * NS), (59.0 * NS, 160.5 * NS)])
 def test_smallest_return_in_either_order(first, second):
     columns = table(hold_signals(20 * NS, 61 * NS, 21.5 * NS, first, 121.5 * NS, second))
     releases, returns = strobes.hold_gaps(columns, "hold", ["aa", "ba"], 0.9)
-    assert min(gap for _, _, gap in returns) == pytest.approx(0.5 * NS, abs=0.02 * NS)
-    assert max(gap for _, _, gap in returns) == pytest.approx(2.0 * NS, abs=0.02 * NS)
+    assert min(gap for _, _, gap in returns) == pytest.approx(0.48 * NS, abs=0.005 * NS)
+    assert max(gap for _, _, gap in returns) == pytest.approx(1.98 * NS, abs=0.005 * NS)
 
 
 def test_overlap_gives_a_negative_gap():
     columns = table(hold_signals(20 * NS, 61 * NS, 19.7 * NS, 61.4 * NS, 121.5 * NS, 160.2 * NS))
     releases, returns = strobes.hold_gaps(columns, "hold", ["aa", "ba"], 0.9)
-    assert min(gap for _, _, gap in releases) == pytest.approx(-0.3 * NS, abs=0.02 * NS)
-    assert min(gap for _, _, gap in returns) == pytest.approx(-0.4 * NS, abs=0.02 * NS)
+    assert min(gap for _, _, gap in releases) == pytest.approx(-0.32 * NS, abs=0.005 * NS)
+    assert min(gap for _, _, gap in returns) == pytest.approx(-0.42 * NS, abs=0.005 * NS)
 
 
 def test_missing_hold_waveform_fails():
@@ -187,8 +187,8 @@ def test_short_hold_pulse_pairs_with_the_right_edge():
                "aa": [(0, 0.0)],
                "ba": [(0, 0.0), (11.15 * NS, 0.0), (11.25 * NS, 1.8), (19.95 * NS, 1.8), (20.05 * NS, 0.0)]}
     releases, returns = strobes.hold_gaps(table(signals, stop=40 * NS), "hold", ["aa", "ba"], 0.9)
-    assert [gap for _, _, gap in releases] == pytest.approx([1.2 * NS], abs=0.02 * NS)
-    assert [gap for _, _, gap in returns] == pytest.approx([1.0 * NS], abs=0.02 * NS)
+    assert [gap for _, _, gap in releases] == pytest.approx([1.18 * NS], abs=0.005 * NS)
+    assert [gap for _, _, gap in returns] == pytest.approx([0.98 * NS], abs=0.005 * NS)
 
 
 def test_edges_before_the_start_are_left_out():
@@ -198,7 +198,7 @@ def test_edges_before_the_start_are_left_out():
     with pytest.raises(strobes.MeasurementError):
         strobes.hold_gaps(table(signals), "hold", ["aa", "ba"], 0.9)
     releases, returns = strobes.hold_gaps(table(signals), "hold", ["aa", "ba"], 0.9, start=10 * NS)
-    assert min(gap for _, _, gap in releases) == pytest.approx(1.5 * NS, abs=0.02 * NS)
+    assert min(gap for _, _, gap in releases) == pytest.approx(1.48 * NS, abs=0.005 * NS)
     assert len(releases) == 2
 
 
@@ -214,9 +214,9 @@ def converter_signals():
 def test_hold_figures_from_the_reset_on():
     print("the glitch before the reset's release is left out")
     figures = strobes.hold_figures(table(converter_signals()), 1.8)
-    assert figures["hold_release_ns"] == pytest.approx(1.5, abs=0.02)
-    assert figures["hold_return_ns"] == pytest.approx(0.8, abs=0.02)
-    assert figures["hold_gap_ns"] == pytest.approx(0.8, abs=0.02)
+    assert figures["hold_release_ns"] == pytest.approx(1.48, abs=0.005)
+    assert figures["hold_return_ns"] == pytest.approx(0.78, abs=0.005)
+    assert figures["hold_gap_ns"] == pytest.approx(0.78, abs=0.005)
 
 
 def test_hold_figures_without_reset_fail():
@@ -235,19 +235,27 @@ def coarsened(columns, start, stop):
     return {name: [values[index] for index in keep] for name, values in columns.items()}
 
 
-def test_gap_inside_a_coarse_step_is_not_read():
-    print("one 0.6 ns time step across aa's fall and the hold's return")
+def test_coarse_step_shrinks_the_gap():
+    print("aa's fall inside one 0.6 ns time step: 0.7 ns read, less 0.6 and 0.01 ns of steps")
     columns = coarsened(table(hold_signals(20 * NS, 61 * NS, 21.5 * NS, 60.2 * NS, 121.5 * NS, 160.2 * NS)),
                         60.0 * NS, 60.6 * NS)
-    with pytest.raises(strobes.ResolutionError):
-        strobes.hold_gaps(columns, "hold", ["aa", "ba"], 0.9)
+    releases, returns = strobes.hold_gaps(columns, "hold", ["aa", "ba"], 0.9)
+    assert min(gap for _, _, gap in returns) == pytest.approx(0.09 * NS, abs=0.005 * NS)
+
+
+def test_one_step_across_the_whole_interlock_reads_an_overlap():
+    print("aa's fall and the hold's return inside one 1.3 ns time step")
+    columns = coarsened(table(hold_signals(20 * NS, 61 * NS, 21.5 * NS, 60.2 * NS, 121.5 * NS, 160.2 * NS)),
+                        60.0 * NS, 61.3 * NS)
+    releases, returns = strobes.hold_gaps(columns, "hold", ["aa", "ba"], 0.9)
+    assert min(gap for _, _, gap in returns) == pytest.approx(-2.6 * NS, abs=0.005 * NS)
 
 
 def test_fine_steps_away_from_the_edges_do_not_matter():
     columns = coarsened(table(hold_signals(20 * NS, 61 * NS, 21.5 * NS, 60.2 * NS, 121.5 * NS, 160.2 * NS)),
                         30.0 * NS, 50.0 * NS)
     releases, returns = strobes.hold_gaps(columns, "hold", ["aa", "ba"], 0.9)
-    assert min(gap for _, _, gap in returns) == pytest.approx(0.8 * NS, abs=0.02 * NS)
+    assert min(gap for _, _, gap in returns) == pytest.approx(0.78 * NS, abs=0.005 * NS)
 
 
 def test_step_width_at_a_moment():

@@ -58,9 +58,9 @@ def test_deck_runs_once_and_reads_the_published_code():
     assert "quit" in deck
     assert ".options klu method=gear reltol=1e-3" in deck
     assert "set xtrtol=3" in deck
-    assert "tran 10n 9.15e-06" in deck
+    assert "tran 10n 9.01e-06" in deck
     assert "chgtol" not in deck
-    assert ".meas tran code9 find v(code9) at=9.1e-06" in deck
+    assert ".meas tran code9 find v(code9) at=9.008e-06" in deck
     assert "Vcal_sel1 cal_sel1 0 pwl(0 0 2e-09 0 3e-09 {vdd})" in deck
     assert "Vcal_sel0 cal_sel0 0 0" not in deck
 
