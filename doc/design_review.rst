@@ -285,8 +285,11 @@ with other solver options, and of a trim with injected errors and inputs other t
        0.07 to 0.14 ns before AA rose.
      - unmeasured margin
      - AA and BA close only after HOLD has fallen, and HOLD rises only after both have opened,
-       through three delay cells in each path. The smallest gap read 1.053 ns at fast
-       (``doc/failures/hold-overlap.md``).
+       through one ``rcdelay`` in each path (three kit delay cells at first, which cost a sixth of
+       a conversion's time steps: ``doc/failures/hold-delay-time-steps.md``). Each gap is read
+       less the two time steps at its edges. The smallest read 1.045 ns at fast, 1.372 at tt
+       and 2.142 at slow (``signoff sim ... supply``, commit b8bfa9c;
+       ``doc/failures/hold-overlap.md``).
      - ``hold_gap`` (at least 0.5 ns) from the ``supply`` bench at every corner, beside
        ``strobe_margin``.
    * - R34

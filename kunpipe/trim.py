@@ -28,7 +28,9 @@ PUBLISHED = {False: 6, True: 7}
 
 # Solver settings: options and xtrtol, which overrides the trtol of 1 that any XSPICE
 # device forces. Trap with xtrtol=5 stepped over the start of comparator regenerations and
-# moved readings by up to 34 LSB in the convergence run, so the bench runs gear with xtrtol=3.
+# moved readings by up to 34 LSB in the convergence run. Gear with xtrtol=5 read all 14 cases of
+# the convergence run within 1/8 LSB of the reference, where xtrtol=3 read -0.40 V at fast
+# 3/8 LSB high, so the bench runs gear with xtrtol=5.
 # The default chgtol stays: at 3e-14 gear stepped over a flash comparator's regeneration at
 # slow and resolved it against 124 mV of overdrive.
 SOLVERS = {
@@ -38,7 +40,7 @@ SOLVERS = {
     "gear5": ("klu method=gear reltol=1e-3", 5),
     "trap5": ("klu method=trap reltol=1e-3", 5),
 }
-SOLVER = "gear3"
+SOLVER = "gear5"
 STEP = "10n"
 
 # Decisions of each search taken in one round: one, so that every search step costs one
@@ -257,7 +259,7 @@ def trim(bench):
     """Both searches, then the final conversions; returns the figures, or None if a check fails."""
 
     # Search the offset DAC at the mid tap, Ref2 at mid code
-    print(f"offset search, {LOOKAHEAD} decisions a round", flush=True)
+    print(f"offset search, decisions a round: {LOOKAHEAD}", flush=True)
     offset_code, readings = search.offset_search(
         lambda codes: [result["x"] for result in bench.convert_many([(0.0, code, 32, True, 1) for code in codes])],
         LOOKAHEAD)
@@ -272,7 +274,7 @@ def trim(bench):
         flash_digits.extend(result["flash_digit"] for result in results)
         return [result["x"] for result in results]
 
-    print(f"gain search, {LOOKAHEAD} decisions a round", flush=True)
+    print(f"gain search, decisions a round: {LOOKAHEAD}", flush=True)
     ref_code, spans = search.gain_search(convert_gain, x_mid, LOOKAHEAD)
     print(f"gain search: code {ref_code}, span {spans[ref_code]:.4f}", flush=True)
     if set(flash_digits) != {3}:

@@ -57,7 +57,7 @@ def test_deck_runs_once_and_reads_the_published_code():
     assert ".tran" not in deck
     assert "quit" in deck
     assert ".options klu method=gear reltol=1e-3" in deck
-    assert "set xtrtol=3" in deck
+    assert "set xtrtol=5" in deck
     assert "tran 10n 9.01e-06" in deck
     assert "chgtol" not in deck
     assert ".meas tran code9 find v(code9) at=9.008e-06" in deck

@@ -24,18 +24,28 @@ The bench's setting read the reference's x in all 14 cases, so the largest shift
 
 ## Where a conversion's time goes
 
-ngspice's `rusage all` on the first 1.2 us of a normal conversion after the 2 us lead (tt, -0.6 V, commit 8483e8c, about ten runs sharing the 8 cores, so the times are wall-clock and only their shares hold):
+The normal conversion of `make convert VIN=0.23` at tt (commit 8130151, run alone, `rusage all`) took 6,066 time points, 1,616 of them rejected, and 30,952 Newton iterations, so about five iterations a point:
 
 | Part | Share of the transient |
 |---|---|
-| Device load | 76% |
-| Matrix factor | 9% |
-| Truncation error | 3% |
+| Device load | 74% |
+| Matrix factor | 11% |
 | Matrix solve | 3% |
+| Truncation error | 2% |
 
-That stretch took 1329 time points, 279 of them rejected, and 6163 iterations, so about 4.6 iterations a point. The load is spent on about 1,380 transistors, more than half of them in the kit's logic cells, and only fewer iterations or a cheaper load can shorten it. `.options bypass=1`, which skips the load of devices whose terminals did not move, cut one conversion's CPU by 24% at tt but moved x by 0.25 LSB at slow, so it is not used.
+The load is spent on 1,392 transistors, 918 of them in 180 kit logic cells, and every one is loaded at every iteration. The time points sit at the clock edges: about 300 in the 20 ns after each edge, at 20 to 70 ps a step, and 25 in each quiet 250 ns, where the 10 ns step limit holds. So the cost of a conversion is the number of edges that its gates make in those 20 ns, one after another. The hold interlock's three delay cells in each path made a sixth of them (`doc/failures/hold-delay-time-steps.md`), and one `rcdelay` each way in their place cut the same conversion to 25,673 iterations and 5,252 time points. The same deck run a second time alone took 199 s of analysis against 132 s, so only iterations and time points compare between runs.
 
-Gear with `xtrtol=5` was run on the same 7 cases at fast only, against the same references, from a copy of the tree of commit e6578ca with that setting in place of the bench's. It took 23,115 to 24,299 iterations a conversion, about 10% fewer than `xtrtol=3`, and read -0.64 V 1/8 LSB low (127.8125) with the other six cases equal. That saving is too small to be worth a setting at the edge of the bar, so the slow half of that run was stopped and `xtrtol=5` is not used.
+Three settings were tried on test-mode conversions at slow with the hold interlock's delay cells still in place (commit 8130151, fc_ota and front_array extracted):
+
+| Setting | Iterations, mid tap with offset code 16 | CPU against the bench's setting | Shift from the reference |
+|---|---|---|---|
+| gear, `xtrtol=3` (the bench's) | 39,414 | | 0 in the run of e6578ca |
+| the same with `itl4=30` | 39,414 | the same | not run |
+| the same with `.options bypass=1` | 39,078 | 41% less | -0.64 V: +1/8 LSB at slow and +1/2 LSB at fast (code 128 against 127); -0.40 V: +1/8 LSB at both |
+
+`bypass=1` skips the load of a device whose terminals moved less than reltol times their voltage, which is about 1 mV here, and so holds stale currents in slowly settling nodes. The four bypass conversions of a convergence run that was stopped once -0.64 V at fast had moved by 1/2 LSB are the only ones taken, so it is not used. Raising the iteration limit `itl4` changed nothing, so the rejected points come from the truncation error and not from Newton failing.
+
+Gear with `xtrtol=5` was run on the 7 cases at fast only, against the same references, from a copy of the tree of commit e6578ca with that setting in place of the bench's. It took 23,115 to 24,299 iterations a conversion, about 10% fewer than `xtrtol=3`, and read -0.64 V 1/8 LSB low (127.8125) with the other six cases equal.
 
 ## Run times
 

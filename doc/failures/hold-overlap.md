@@ -23,3 +23,11 @@ The supply bench (schematic, front MDAC extracted, the interlock of commit 9aaa3
 | fast | 1.053 ns | 1.079 ns | 2.731 ns |
 
 A deck of the stage's gating alone, driven by clockgen at the fast corner, read the old gating with this measurement as 0.063 to 0.070 ns from HOLD's fall to the amplify switch's rise and -0.047 to -0.042 ns from its fall to HOLD's rise, and its RSD window ends 3 ps earlier than the new gating's. The smallest strobe margin is still the flash's 2.731 ns at fast, as on the landed converter.
+
+Each path's three delay cells have since been replaced by one `rcdelay` with `l=20`, because they cost a sixth of every conversion's time steps (`doc/failures/hold-delay-time-steps.md`). Each gap is now read less the two time steps in which its edges cross, so a coarse step can only shrink it. The supply bench of commit b8bfa9c (`signoff sim signoff/kunpipe.toml supply`, one corner a run, fc_ota and front_array extracted) gave:
+
+| Corner | HOLD falls to AA or BA rises | AA or BA falls to HOLD rises | Shortest hold in a non-overlap | Strobe margin |
+|---|---|---|---|---|
+| tt | 1.372 ns | 2.124 ns | 3.53 ns | 4.155 ns |
+| slow | 2.142 ns | 3.477 ns | 4.34 ns | 4.568 ns |
+| fast | 1.045 ns | 1.670 ns | 2.85 ns | 2.730 ns |
