@@ -45,7 +45,7 @@ prints no figures. To run some benches again, name them::
 
    make crossings CROSSING_BENCHES="clock_overlap"
 
-The four benches of the last run took 30 minutes of wall time together, most of it in ``rsd_threshold`` (23 to 26 minutes of CPU a crossing) and ``supply``.
+The three benches of the last run took about 30 minutes of wall time together beside a convergence run and a trim run (load average 9 to 13 on the 8 cores), with ``rsd_threshold`` at 11.0 and 12.5 minutes of CPU a crossing.
 
 Results
 -------
@@ -56,7 +56,11 @@ run again alone after the front array's layout changed during the first run, and
 added to the set and run after the others. ``flash_threshold``, ``rsd_threshold``, ``front_settle``
 and ``supply`` were run again at commit 36cdbbd (``make crossings CROSSING_BENCHES="rsd_threshold
 supply flash_threshold front_settle"``), after the threshold decks, the RSD stage's switches from
-the front output and the hold interlock changed, and their rows below are from that run. The crossing
+the front output and the hold interlock changed. ``rsd_threshold``, ``front_settle`` and ``supply``
+were run again at commit b8bfa9c (``make crossings CROSSING_BENCHES="supply rsd_threshold
+front_settle"``), after each path of the hold interlock went from three delay cells to one
+``rcdelay`` and the hold gaps came to be read less the time steps at their edges, and their rows
+below are from that run. The crossing
 configuration has no rows, so the last column compares each figure with the row that
 ``signoff/kunpipe.limits.toml`` (the specification's) or ``signoff/kunpipe.toml`` (the project's)
 holds at the sign-off corners.
@@ -202,31 +206,29 @@ holds at the sign-off corners.
      - yes
    * - ``supply``
      - ``slow_low_rc``
-     - strobe_margin_ns 2.644, idd_ua 143.9, hold_gap_ns 1.214
+     - strobe_margin_ns 2.644, idd_ua 144.0, hold_gap_ns 1.392 (return 2.440)
      - project, strobe_margin (at least 1 ns) and hold_gap (at least 0.5 ns); specification, supply_current (at most 240 uA)
      - yes
    * - ``supply``
      - ``fast_high_rc``
-     - strobe_margin_ns 4.988, idd_ua 127.6, hold_gap_ns 0.024 from an edge that one time step
-       covered (1.28 from the reference setting)
+     - strobe_margin_ns 4.943, idd_ua 128.1, hold_gap_ns 1.906 (return 2.005)
      - project, strobe_margin (at least 1 ns) and hold_gap (at least 0.5 ns); specification, supply_current (at most 240 uA)
-     - strobe margin and current yes, hold gap unresolved
+     - yes
 
-Every block worked at both crossings. Two figures miss the row that holds them at the sign-off
-corners, and both stand in ``signoff/pending``:
+Every block worked at both crossings. One figure misses the row that holds it at the sign-off
+corners, and it stands in ``signoff/pending``:
 
-- The front residue error at ``fast_high_rc`` is 2.024 mV against the 2 mV row. It was 1.62 mV
-  before the two switches from the front output to the RSD comparators grew to four times ``tgate``,
-  which D1 needs (``doc/failures/d1-front-kick.md``), so the extra load on the front output costs
-  0.4 mV there. The worst sign-off figure is 1.40 mV at slow. No mend has been tried yet.
-- At one edge of the ``supply`` run at ``fast_high_rc`` (the fall of AA at 4563.4 ns, the end of the
-  first conversion's last amplify phase), the bench's solver (gear, ``xtrtol=3``) took one 0.37 ns
-  step across the fall of P1, AA, the three delay cells and HOLD's return, so the gap read 0.024 ns.
-  The same first 4.8 us with the reference setting (gear, reltol=1e-4, trtol 1) read 1.28 ns for the
-  smallest gap and 1.31 ns at that edge. The strobe step now leaves the hold figures out wherever a
-  time step at either edge of a gap is longer than 0.125 ns, so such an edge fails the row instead of
-  reading a number. In the supply runs at the sign-off corners on the hold interlock's own commits
-  (9aaa36b to cfe5590), the steps at those edges were at most 67 ps.
+- The front residue error at ``fast_high_rc`` is 2.024 mV against the 2 mV row, in the runs of
+  commits 36cdbbd and b8bfa9c alike. It was 1.62 mV before the two switches from the front output
+  to the RSD comparators grew to four times ``tgate``, which D1 needs
+  (``doc/failures/d1-front-kick.md``), so the extra load on the front output costs 0.4 mV there.
+  The worst sign-off figure is 1.40 mV at slow. No mend has been tried yet.
+
+At commit 36cdbbd the ``supply`` run at ``fast_high_rc`` read a hold gap of 0.024 ns, where one
+0.37 ns time step of the bench's solver covered the fall of P1, AA, the three delay cells and HOLD's
+return at one edge, and the reference setting read 1.28 ns on the same 4.8 us. The hold gaps are now
+read less the two time steps in which their edges cross, so a step that covers a whole gap reads as
+an overlap, and both crossings read more than 1.39 ns.
 
 Three figures come closer to their limits here than at any sign-off corner:
 

@@ -182,7 +182,11 @@ the trim bench's decks where a figure was needed.
      - The convergence run compares the bench's setting with gear at reltol=1e-4. Trap with
        ``xtrtol=5`` moved one reading by 34 LSB at typical and is not used. ``chgtol=3e-14`` read
        the reference's x in the first run's three cases but stepped over a flash regeneration at
-       slow in a case that run did not contain (R34), so the decks keep the default chgtol.
+       slow in a case that run did not contain (R34), so the decks keep the default chgtol. Gear
+       with ``xtrtol=3`` read -0.40 V at fast 3/8 LSB high on commit b8bfa9c, and gear with
+       ``xtrtol=5``, which read all 14 cases within 1/8 LSB, replaced it
+       (``doc/failures/xtrtol3-convergence.md``). ``bypass=1`` cut 41% of the CPU but moved
+       -0.64 V at fast by 1/2 LSB and is not used.
      - ``make convergence``, recorded in ``doc/simulation.md``.
    * - R18
      - A decision strobed inside the window reached the DAC of the set still amplifying.
@@ -301,7 +305,8 @@ with other solver options, and of a trim with injected errors and inputs other t
        decision contradicts more than 40 mV of overdrive at its strobe, and the convergence run has
        one input in each flash segment at slow and fast (``doc/failures/chgtol-skipped-regeneration.md``).
      - The decision check in every conversion of the ``trim`` bench (``tests/test_trim.py``);
-       ``make convergence``, no shift in 14 cases (``doc/simulation.md``).
+       the convergence run, 14 cases within 1/8 LSB with the bench's setting on commit b8bfa9c
+       (``doc/simulation.md``).
 
 Review of the change to the plan
 --------------------------------
@@ -344,12 +349,13 @@ A reading of the changed plan against the landed netlists, logic and benches, wi
      - The trim's rounds times one contended conversion came to 66 to 70 minutes a corner, and the
        first RSD decision adds searches.
      - blocks CI
-     - Not met. ``flash_threshold`` runs its trials without a reset and reads 1.5 ns after the
-       strobe (5.6 to 7.5 CPU-minutes a corner), and ``rsd_threshold`` searches D1 in a deck of its
-       own and the later decisions behind the stand-in (17 to 19 CPU-minutes a corner, over the 15
-       planned). The conversions keep the default chgtol (R34) and take about 27,000 to 31,000
-       iterations each, so the trim's rounds take longer than before. The trim's time-out of 115
-       minutes ends a stuck trim inside CI's 120 (``doc/simulation.md``).
+     - CI inside 60 minutes, trim rounds 2.5 minutes over. ``flash_threshold`` runs its trials
+       without a reset (5.6 to 7.5 CPU-minutes a corner). The hold interlock's delay cells, which
+       cost a sixth of every conversion's time steps, became one ``rcdelay`` each way, which
+       brought ``rsd_threshold`` to 9.0 to 10.0 CPU-minutes a corner. The conversions run gear with
+       ``xtrtol=5`` (R17), take one search decision a round and end 10 ns after CODE is published.
+       The clean-clone ``.ci/run`` of commit 3fb5787 took 2613 s, with the trim at 42.5 minutes
+       (``doc/simulation.md``). Its time-out of 90 minutes ends a stuck trim inside CI's 120.
      - CI wall time printed by ``.ci/run``; ``cpu-time`` in ``signoff/pending``.
    * - R33
      - Nothing said what CAL falling or RESET_N does to a running search.

@@ -1,26 +1,46 @@
 # Simulation time and solver settings
 
-Every whole-converter run starts ngspice with the kit's init (`set ngbehavior=hsa`, `set ng_nomodcheck`) written into its own folder and asks for KLU. With the init, a whole-converter deck expands in about 5 to 10 s instead of 44 to 86 s (`doc/failures/expansion-time.md`). The conversions of the trim bench run gear with `xtrtol=3`, reltol=1e-3 and ngspice's default chgtol, one thread each. The d_cosim controller makes ngspice force trtol to 1, and `xtrtol` overrides that.
+Every whole-converter run starts ngspice with the kit's init (`set ngbehavior=hsa`, `set ng_nomodcheck`) written into its own folder and asks for KLU. With the init, a whole-converter deck expands in about 5 to 10 s instead of 44 to 86 s (`doc/failures/expansion-time.md`). The conversions of the trim bench run gear with `xtrtol=5`, reltol=1e-3 and ngspice's default chgtol, one thread each. The d_cosim controller makes ngspice force trtol to 1, and `xtrtol` overrides that.
 
 A faster setting is used only after the convergence run shows that it moves no reading by more than 1/8 LSB from a reference of gear at reltol=1e-4 and trtol 1. The flash decision check of the trim bench stands behind every setting: a conversion fails with its own message when a flash comparator decides against more than 40 mV of overdrive at its strobe, which is what a time step that skips a regeneration does (`doc/failures/chgtol-skipped-regeneration.md`).
 
 ## Convergence run
 
-`make convergence` runs the bench `convergence` of `records/kunpipe.toml` at slow and fast. It converts one input in each of the seven flash segments in test mode, with the trim bench's 20 mV and 3% injected and trim codes 32 and 32, once with the reference setting and once with the bench's own, and prints each shift and the largest. The two trim readings are among the cases (the mid tap, and T14/T2 at +0.6 V), and the lowest input puts 120 mV of overdrive on the -0.5 V comparator, close to the case that `chgtol=3e-14` got wrong.
+`make convergence` runs the bench `convergence` of `records/kunpipe.toml` at slow and fast, with fc_ota and front_array extracted as in CI. It converts one input in each of the seven flash segments in test mode, with the trim bench's 20 mV and 3% injected and trim codes 32 and 32, once with the reference setting and once with the bench's own, and prints each shift and the largest. Settings named on its command line (`python3 -m kunpipe.convergence gear3`) are converted and compared as well. The two trim readings are among the cases (the mid tap, and T14/T2 at +0.6 V), and the lowest input puts 120 mV of overdrive on the -0.5 V comparator, close to the case that `chgtol=3e-14` got wrong.
 
-The run on commit e6578ca (`signoff sim records/kunpipe.toml convergence --corner slow,fast`, fc_ota and front_array extracted, every other block on its schematic, the controller as it was before the conversion-boundary rule) gave:
+The run on commit b8bfa9c (the bench `convergence` with `gear5` named as a candidate, `signoff sim ... --corner slow,fast`, fc_ota and front_array extracted, every other block on its schematic, the hold interlock on one `rcdelay` each way) compared gear at reltol=1e-3 with `xtrtol=3` (then the bench's setting) and with `xtrtol=5`:
 
-| Case | Flash digit | x, slow reference | x, slow bench | x, fast reference | x, fast bench |
-|---|---|---|---|---|---|
-| -0.64 V (-0.62 V with the injection) | -3 | 127.3125 | 127.3125 | 127.9375 | 127.9375 |
-| -0.40 V | -2 | 276.3125 | 276.3125 | 276.6875 | 276.6875 |
-| -0.20 V | -1 | 400.5625 | 400.5625 | 400.6875 | 400.6875 |
-| mid tap T8/T8 | 0 | 524.6875 | 524.6875 | 524.6875 | 524.6875 |
-| +0.20 V | 1 | 648.9375 | 648.9375 | 648.6875 | 648.6875 |
-| +0.40 V | 2 | 773.1875 | 773.1875 | 772.6875 | 772.6875 |
-| T14/T2 (+0.6 V) | 3 | 897.3125 | 897.3125 | 896.6875 | 896.6875 |
+| Case | Flash digit | slow reference | slow `xtrtol=3` | slow `xtrtol=5` | fast reference | fast `xtrtol=3` | fast `xtrtol=5` |
+|---|---|---|---|---|---|---|---|
+| -0.64 V (-0.62 V with the injection) | -3 | 127.3125 | 127.3125 | 127.3125 | 127.9375 | 128.0625 | 127.9375 |
+| -0.40 V | -2 | 276.3125 | 276.3125 | 276.3125 | 276.6875 | 277.0625 | 276.6875 |
+| -0.20 V | -1 | 400.5625 | 400.5625 | 400.5625 | 400.8125 | 400.6875 | 400.6875 |
+| mid tap T8/T8 | 0 | 524.6875 | 524.6875 | 524.6875 | 524.8125 | 524.8125 | 524.6875 |
+| +0.20 V | 1 | 648.9375 | 649.0625 | 648.9375 | 648.8125 | 648.8125 | 648.9375 |
+| +0.40 V | 2 | 773.1875 | 773.1875 | 773.1875 | 772.8125 | 772.8125 | 772.8125 |
+| T14/T2 (+0.6 V) | 3 | 897.4375 | 897.4375 | 897.4375 | 896.8125 | 896.8125 | 896.6875 |
 
-The bench's setting read the reference's x in all 14 cases, so the largest shift is 0 at both corners, and no conversion failed the flash decision check. The reference took 69,533 to 72,785 iterations a conversion at slow and 60,568 to 64,017 at fast, the bench's setting 29,744 to 30,666 and 26,218 to 27,110. With nine to eleven runs sharing the 8 cores, one of the bench's conversions took 389 to 548 s of wall time and one reference 867 to 1111 s.
+`xtrtol=5` read every case within 1/8 LSB of the reference (four cases at fast 1/8 LSB off, none at slow), so the bench runs it. `xtrtol=3` read -0.40 V at fast 3/8 LSB high, code 277 against 276, and fails the bar (`doc/failures/xtrtol3-convergence.md`). No conversion failed the flash decision check. Iterations a conversion:
+
+| Setting | slow | fast |
+|---|---|---|
+| reference, gear at reltol=1e-4, trtol 1 | 77,260 to 80,224 | 68,163 to 71,021 |
+| gear, `xtrtol=3` | 31,555 to 32,120 | 27,486 to 28,553 |
+| gear, `xtrtol=5` | 26,310 to 27,703 | 23,430 to 24,681 |
+
+The -0.40 V case at fast was converted again with other settings from the same netlists (the third row on the netlist of commit 8130151, with the three delay cells in each path of the hold interlock):
+
+| Setting | x | Iterations |
+|---|---|---|
+| gear, `xtrtol=2` | 277.0625 | 31,807 |
+| gear, `xtrtol=1` | 276.6875 | 37,576 |
+| gear, `xtrtol=3`, commit 8130151's netlist | 276.9375 | 33,848 |
+| gear, reltol=5e-4, `xtrtol=3` | 276.6875 | 34,839 |
+| gear, reltol=5e-4, `xtrtol=5` | 276.6875 | 31,167 |
+
+So the 3/8 LSB is not a step that shrinks with the tolerance: `xtrtol=2` read the same as 3, and 5 the same as the reference. That case was already 1/4 LSB off with `xtrtol=3` on the circuit of commit 8130151, so the trim figures of the CI runs of commits a8dfbb6 and 8130151, which share that circuit, rest on a setting that fails the bar at fast.
+
+The first widened run, on commit e6578ca (before the D1 switches, the hold interlock and the conversion-boundary rule), ran `records/kunpipe.toml` as it then was, with every block on its schematic. It read the reference's x in all 14 cases with `xtrtol=3`: at slow 127.3125, 276.3125, 400.5625, 524.6875, 648.9375, 773.1875 and 897.3125, at fast 127.9375, 276.6875, 400.6875, 524.6875, 648.6875, 772.6875 and 896.6875. An earlier version of this page said that fc_ota and front_array were extracted in that run; the configuration had no layout keys then, so they were not.
 
 ## Where a conversion's time goes
 
@@ -58,10 +78,17 @@ Gear with `xtrtol=5` was run on the 7 cases at fast only, against the same refer
 | `rsd_threshold` with D1, three corners together beside 7 or 8 other runs (load 10 to 11), commit 608e897 | 18.9 to 19.3 CPU-minutes a corner | 15 CPU-minutes a corner |
 | `flash_threshold` without a reset between trials, load about 10, commit 356b94b | 5.6 to 7.5 CPU-minutes a corner | 15 CPU-minutes a corner |
 | Whole `.ci/run` of commit a8dfbb6 on 8 cores, nothing beside it, trim with six conversions at once a corner and a 100-minute time-out | 6058 s, SIGNOFF FAIL: trim fast 97 minutes, tt and slow past the time-out, `rsd_threshold` past its 40 minutes | 60 minutes, aim 30 |
+| Whole `.ci/run` of commit 8130151 (the landing run of the last change, as the issue tracker records it; its output was not kept) | 6310 s, passed | 60 minutes, aim 30 |
+| `rsd_threshold` with one `rcdelay` each way in the hold interlock, three corners together beside three supply runs, commit b8bfa9c | 8.8 to 9.2 CPU-minutes a corner | 15 CPU-minutes a corner |
+| Trim bench in `.ci/run` of commit 3fb5787: gear `xtrtol=5`, one search decision a round, conversions ending 10 ns after CODE, hold interlock on `rcdelay` | 42.5 minutes of wall time, 23 conversions a corner; a search step took 2.5 to 3.5 minutes while the other benches ran and about 2 after | 40 minutes of rounds |
+| `rsd_threshold` in the same run | 9.0 to 10.0 CPU-minutes a corner | 15 CPU-minutes a corner |
+| Whole `.ci/run` of commit 3fb5787 on 8 cores, nothing beside it | 2613 s, SIGNOFF OPEN | 60 minutes, aim 30 |
 
 One whole-converter run holds about 0.85 GB, so the trim's four conversions at once a corner hold about 10 GB at three corners. An earlier run with one conversion per code of a round at three corners, eleven at once, was stopped by the kernel's out-of-memory killer.
 
-With 13 to 16 runs sharing the 8 cores in that CI run, a trim round of three conversions a corner took 10 to 14 minutes of wall time, against about 5.5 minutes in the tt run with four to seven. The trim has since gone back to four conversions at once a corner, its time-out is 115 minutes and that of `rsd_threshold` 80, and no CI has finished with those settings.
+With 13 to 16 runs sharing the 8 cores in the CI run of a8dfbb6, a trim round of three conversions a corner took 10 to 14 minutes of wall time, against about 5.5 minutes in the tt run with four to seven.
+
+In the CI run of 3fb5787 every bench but the trim had ended about 20 minutes in, and from then on the trim's three searches kept only three of the 8 cores busy until their final conversions. The searches are one after another by the plan (offset, then gain, one conversion a step), so the cores left idle there are where the model and the flow of the next issue can run. The trim's time-out is 90 minutes and that of `rsd_threshold` 40.
 
 ## Earlier convergence runs
 
