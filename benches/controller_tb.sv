@@ -1,4 +1,4 @@
-// Controller testbench around an ideal converter
+// Controller testbench around a converter model
 `timescale 1ns/1ps
 
 module controller_tb;
@@ -38,8 +38,13 @@ module controller_tb;
 
     always #500 clk = ~clk;
 
-    // Ideal analog side: residue of the phase now ending, decided 2 ns after each edge.
+    // Analog side: residue of the phase now ending, decided 2 ns after each edge.
     // The offset DAC adds 1 mV a step at the front, and the Ref2 trim moves VR2 by 0.15% a step.
+    // The trim searches add an offset at the input_mux outputs and errors of VR2 and the front gain,
+    // which are 0 elsewhere. tests/cases/controller_search.py holds the same model in Python.
+    real model_offset = 0.0;
+    real model_vr2 = 0.0;
+    real model_gain = 0.0;
     real input_volts = 0.0;
     real residue = 0.0;
     int  half = 12;
@@ -64,7 +69,7 @@ module controller_tb;
     endfunction
 
     function automatic real vr2_now();
-        return VR2 * (1.0 + REF_STEP * (int'(ref_x ^ 6'd32) - 32));
+        return VR2 * (1.0 + model_vr2 + REF_STEP * (int'(ref_x ^ 6'd32) - 32));
     endfunction
 
     function automatic int rsd_digit(real value);
@@ -73,7 +78,7 @@ module controller_tb;
 
     task automatic decide();
         int flash_digit, digit;
-        real volts;
+        real volts, sensed;
         if (half == 0) begin
             sampled_settings = settings();
             case ({sel_in_n, sel_mid, sel_gain})
@@ -86,9 +91,11 @@ module controller_tb;
                     $display("FAIL selects %b at %0t", {sel_in_n, sel_mid, sel_gain}, $time);
                 end
             endcase
-            for (int i = 0; i < 6; i++) flash[i] = volts > (-0.5 + 0.2 * i);
+            sensed = volts + model_offset;
+            for (int i = 0; i < 6; i++) flash[i] = sensed > (-0.5 + 0.2 * i);
             flash_digit = $countones(flash) - 3;
-            residue = 4 * (volts + OFFSET_STEP * (int'(offset_x ^ 6'd32) - 32)) - flash_digit * vr2_now();
+            residue = 4 * (1.0 + model_gain) * (sensed + OFFSET_STEP * (int'(offset_x ^ 6'd32) - 32))
+                    - flash_digit * vr2_now();
         end else begin
             rsd_hi = residue > 0.2;
             rsd_lo = residue > -0.2;
@@ -129,11 +136,6 @@ module controller_tb;
         end
     end
 
-    // Fail CAL_DONE while the automatic search is not built
-    always @(posedge cal_done) begin
-        failures++;
-        $display("FAIL CAL_DONE rose at %0t", $time);
-    end
 
     function automatic int ideal_eighths(input real volts, input int offset, input int reference);
         real vr2;
@@ -228,18 +230,22 @@ module controller_tb;
 
     task automatic count_unknown(input string when);
         logic [38:0] outputs;
-        logic [28:0] state;
+        logic [102:0] state;
         outputs = {code, fine, done, cal_done, offset_x, ref_x, sel_in_n, sel_mid, sel_gain,
                    c0p, c1p, c0n, ra_amp1, rb_smp1, ra_smpr2, rb_amp2, amp_r, run_p};
         state = {dut.frozen, dut.final_read, dut.cal_held, dut.cal_sel_held, dut.offset_held,
-                 dut.ref_held, dut.offset_loaded, dut.ref_loaded};
+                 dut.ref_held, dut.offset_loaded, dut.ref_loaded,
+                 dut.request_sync, dut.armed, dut.search_state, dut.settle_count, dut.gain_phase,
+                 dut.zero_step, dut.accepted_any, dut.rejected_any, dut.search_bit, dut.search_base,
+                 dut.search_offset, dut.search_ref, dut.reading_low, dut.reading_high, dut.mid_reading,
+                 dut.search_owns, dut.load_mark, dut.load_toggle};
         for (int i = 0; i < 39; i++) begin
             if (outputs[i] === 1'bx || outputs[i] === 1'bz) begin
                 unknown_outputs++;
                 $display("UNKNOWN output bit %0d %s", i, when);
             end
         end
-        for (int i = 0; i < 29; i++) begin
+        for (int i = 0; i < $bits(state); i++) begin
             if (state[i] === 1'bx || state[i] === 1'bz) begin
                 unknown_outputs++;
                 $display("UNKNOWN state bit %0d %s", i, when);
@@ -413,6 +419,300 @@ module controller_tb;
         load_trim(offset_code, ref_code);
     endtask
 
+    // Expected searches, written by tests/cases/controller_search.py from kunpipe.search on the same model
+    // Readings are kept by (case, phase, code), -1 where the Python search uses no reading.
+    localparam int MAX_CASES = 32;
+    string cases_path = "tests/cases/controller_search.txt";
+    int case_count = 0;
+    int case_errors[MAX_CASES * 3];
+    int case_offset_code[MAX_CASES];
+    int case_ref_code[MAX_CASES];
+    int case_used[MAX_CASES * 2];
+    int case_readings[MAX_CASES * 128];
+
+    // Search conversions seen while a search case runs
+    int search_case = -1;
+    int search_seen[128];
+    int search_launches = 0;
+
+    function automatic int slot(input int index, input int phase, input int code_value);
+        return (index * 2 + phase) * 64 + code_value;
+    endfunction
+
+    task automatic garbled_cases(input int file, input string what);
+        failures++;
+        $display("FAIL search cases %s: %s", cases_path, what);
+        $fclose(file);
+        case_count = 0;
+    endtask
+
+    task automatic read_cases();
+        int file, count, got, used, code_value, reading, errors[3], codes[2], mid, python_conversions;
+        string word, phase_name;
+        file = $fopen(cases_path, "r");
+        if (file == 0) begin
+            failures++;
+            $display("FAIL search cases %s: cannot open", cases_path);
+            return;
+        end
+        got = $fscanf(file, "%s %d", word, count);
+        if (got != 2 || word != "cases" || count < 1 || count > MAX_CASES) begin
+            garbled_cases(file, "no case count");
+            return;
+        end
+        foreach (case_readings[i]) case_readings[i] = -1;
+        for (int index = 0; index < count; index++) begin
+            got = $fscanf(file, "%s %d %d %d %d %d %d %d", word, errors[0], errors[1], errors[2], codes[0], codes[1],
+                          mid, python_conversions);
+            if (got != 8 || word != "case" || codes[0] < 0 || codes[0] > 63 || codes[1] < 0 || codes[1] > 63) begin
+                garbled_cases(file, $sformatf("case %0d has no valid heading", index));
+                return;
+            end
+            for (int i = 0; i < 3; i++) case_errors[index * 3 + i] = errors[i];
+            case_offset_code[index] = codes[0];
+            case_ref_code[index] = codes[1];
+            for (int phase = 0; phase < 2; phase++) begin
+                phase_name = phase == 0 ? "offset" : "gain";
+                got = $fscanf(file, "%s %d", word, used);
+                if (got != 2 || word != phase_name || used < 1 || used > 64) begin
+                    garbled_cases(file, $sformatf("case %0d has no %s count", index, phase_name));
+                    return;
+                end
+                case_used[index * 2 + phase] = used;
+                for (int k = 0; k < used; k++) begin
+                    got = $fscanf(file, "%d %d", code_value, reading);
+                    if (got != 2 || code_value < 0 || code_value > 63 || reading < 0 || reading > 8191) begin
+                        garbled_cases(file, $sformatf("case %0d, %s reading %0d", index, phase_name, k));
+                        return;
+                    end
+                    case_readings[slot(index, phase, code_value)] = reading;
+                end
+            end
+        end
+        // Icarus reads nothing, then end of file, after a final newline
+        got = $fscanf(file, "%s", word);
+        if (got > 0 || !$feof(file)) begin
+            garbled_cases(file, "more text after the last case");
+            return;
+        end
+        $fclose(file);
+        case_count = count;
+        $display("controller_tb: %0d search cases from %s", case_count, cases_path);
+    endtask
+
+    task automatic set_model(input int index);
+        model_offset = case_errors[index * 3] * 1e-6;
+        model_vr2 = case_errors[index * 3 + 1] * 1e-6;
+        model_gain = case_errors[index * 3 + 2] * 1e-6;
+    endtask
+
+    task automatic clear_model();
+        model_offset = 0.0;
+        model_vr2 = 0.0;
+        model_gain = 0.0;
+    endtask
+
+    // Check the lead and the mode of every search conversion
+    always @(posedge c0p) begin
+        if (search_case >= 0) begin
+            search_launches++;
+            checks++;
+            if ($time - settings_changed_at < 2000) begin
+                failures++;
+                $display("FAIL search conversion launched %0t after its settings moved", $time - settings_changed_at);
+            end
+            #1 if (dut.test !== 1'b1) begin
+                failures++;
+                $display("FAIL search conversion at %0t is not in test mode", $time);
+            end
+        end
+    end
+
+    // Check each search reading against the Python search's reading of the same code
+    task automatic check_search_reading();
+        int phase, code_value, other, expected;
+        checks++;
+        case (sampled_settings[14:12])
+            3'b110: begin
+                phase = 0;
+                code_value = sampled_settings[11:6] ^ 6'd32;
+                other = sampled_settings[5:0] ^ 6'd32;
+                if (other != 32) begin
+                    failures++;
+                    $display("FAIL offset search conversion at Ref2 code %0d", other);
+                end
+            end
+            3'b101: begin
+                phase = 1;
+                code_value = sampled_settings[5:0] ^ 6'd32;
+                other = sampled_settings[11:6] ^ 6'd32;
+                if (other != case_offset_code[search_case]) begin
+                    failures++;
+                    $display("FAIL gain search conversion at offset code %0d, expected %0d",
+                             other, case_offset_code[search_case]);
+                end
+            end
+            default: begin
+                failures++;
+                $display("FAIL search conversion on selects %b", sampled_settings[14:12]);
+                return;
+            end
+        endcase
+        if (search_seen[phase * 64 + code_value] != 0) begin
+            failures++;
+            $display("FAIL %s search converted code %0d again", phase ? "gain" : "offset", code_value);
+        end
+        search_seen[phase * 64 + code_value]++;
+        expected = case_readings[slot(search_case, phase, code_value)];
+        if (expected < 0) begin
+            failures++;
+            $display("FAIL %s search converted code %0d, whose reading the Python search does not use",
+                     phase ? "gain" : "offset", code_value);
+        end else if ({code, fine} !== 13'(expected)) begin
+            failures++;
+            $display("FAIL %s search reading at code %0d: %0d eighths, the Python model %0d",
+                     phase ? "gain" : "offset", code_value, {code, fine}, expected);
+        end
+    endtask
+
+    always @(posedge done) begin
+        if (search_case >= 0) #1 check_search_reading();
+    end
+
+    function automatic int seen_in(input int phase);
+        int total = 0;
+        for (int i = 0; i < 64; i++) total += search_seen[phase * 64 + i];
+        return total;
+    endfunction
+
+    // Take CAL low long enough for the controller to see it, then raise it with CAL_SEL 0
+    task automatic begin_search(input int index);
+        set_model(index);
+        foreach (search_seen[i]) search_seen[i] = 0;
+        search_launches = 0;
+        search_case = index;
+        cal = 0;
+        cal_sel = 2'd0;
+        repeat (3) @(posedge clk);
+        @(negedge clk);
+        cal = 1;
+    endtask
+
+    // Run one search to CAL_DONE and check its codes, its conversions and its length in cycles
+    task automatic run_search(input int index, input logic start_held, input logic load_during, output int cycles);
+        int used, expected_cycles, launches;
+        begin_search(index);
+        cycles = 0;
+        while (cycles < 400) begin
+            @(posedge clk);
+            #1 cycles++;
+            if (cal_done) break;
+
+            // Hold START high once the search has begun, which it must ignore
+            if (start_held && cycles == 4) start = 1;
+            if (load_during && cycles == 50) begin
+                trim_offset = 6'd5;
+                trim_ref = 6'd58;
+                pulse_trim_load();
+            end
+        end
+        start = 0;
+
+        used = case_used[index * 2] + case_used[index * 2 + 1];
+        expected_cycles = 3 + 10 * used;
+        checks++;
+        if (cal_done !== 1'b1) begin
+            failures++;
+            $display("FAIL search case %0d: no CAL_DONE after %0d cycles", index, cycles);
+        end else if (cycles != expected_cycles) begin
+            failures++;
+            $display("FAIL search case %0d: CAL_DONE %0d cycles after CAL rose, expected %0d", index, cycles,
+                     expected_cycles);
+        end
+        checks++;
+        if (seen_in(0) != case_used[index * 2] || seen_in(1) != case_used[index * 2 + 1] || search_launches != used) begin
+            failures++;
+            $display("FAIL search case %0d: %0d offset and %0d gain readings in %0d launches, expected %0d and %0d",
+                     index, seen_in(0), seen_in(1), search_launches, case_used[index * 2], case_used[index * 2 + 1]);
+        end
+        expect_trim($sformatf("found by search case %0d", index), case_offset_code[index], case_ref_code[index]);
+        expect_selects("after the search", 3'b110);
+
+        // Hold the codes and CAL_DONE, and convert nothing more
+        launches = search_launches;
+        repeat (20) begin
+            @(posedge clk);
+            #1 checks++;
+            if (cal_done !== 1'b1) begin
+                failures++;
+                $display("FAIL search case %0d: CAL_DONE fell at %0t with CAL high", index, $time);
+            end
+        end
+        checks++;
+        if (search_launches != launches) begin
+            failures++;
+            $display("FAIL search case %0d: %0d conversions after CAL_DONE", index, search_launches - launches);
+        end
+
+        // Drop CAL: CAL_DONE falls and the codes stay
+        cal = 0;
+        repeat (3) @(posedge clk);
+        #1 checks++;
+        if (cal_done !== 1'b0) begin
+            failures++;
+            $display("FAIL search case %0d: CAL_DONE still high after CAL fell", index);
+        end
+        expect_trim($sformatf("after CAL fell at the end of search case %0d", index), case_offset_code[index],
+                    case_ref_code[index]);
+        expect_selects("after CAL fell", 3'b000);
+        search_case = -1;
+        clear_model();
+        offset_code = case_offset_code[index];
+        ref_code = case_ref_code[index];
+    endtask
+
+    // End a search by CAL falling (or CAL_SEL moving) a given time after the launch of one of its conversions
+    task automatic end_search(input int index, input int conversion, input time after, input logic by_select);
+        logic [11:0] codes_at_end;
+        int launches;
+        string ended_by;
+        begin_search(index);
+        wait (search_launches >= conversion);
+        #(after);
+        if (by_select) cal_sel = 2'd1;
+        else cal = 0;
+        codes_at_end = {offset_x, ref_x};
+        launches = search_launches;
+
+        repeat (40) begin
+            @(posedge clk);
+            #1 checks++;
+            if (cal_done !== 1'b0) begin
+                failures++;
+                $display("FAIL CAL_DONE high at %0t after the search was ended", $time);
+            end
+        end
+        checks++;
+        if (search_launches != launches || {offset_x, ref_x} !== codes_at_end) begin
+            failures++;
+            $display("FAIL ended search: %0d more conversions, codes %0d %0d, expected %0d %0d",
+                     search_launches - launches, offset_x ^ 6'd32, ref_x ^ 6'd32,
+                     codes_at_end[11:6] ^ 6'd32, codes_at_end[5:0] ^ 6'd32);
+        end
+        expect_selects("after the search was ended", by_select ? 3'b110 : 3'b000);
+        search_case = -1;
+        clear_model();
+
+        // Convert with the codes kept
+        offset_code = codes_at_end[11:6] ^ 6'd32;
+        ref_code = codes_at_end[5:0] ^ 6'd32;
+        convert(0.23, 0);
+        convert(-0.42, 1);
+        ended_by = by_select ? "CAL_SEL" : "CAL";
+        $display("controller_tb: search ended %0t after launch %0d by %s, codes %0d %0d kept",
+                 after, conversion, ended_by, offset_code, ref_code);
+    endtask
+
     // Stop after a fixed number of cycles whatever happens
     initial begin
         #(200 * 1000 * 1000);
@@ -425,9 +725,12 @@ module controller_tb;
 
     initial begin
         time at;
-        int first_new;
+        int first_new, cycles, launches;
 
         $timeformat(-9, 0, " ns", 0);
+        void'($value$plusargs("cases=%s", cases_path));
+        read_cases();
+
         $display("controller_tb: reset");
         cal = 1;
         cal_sel = 2'd2;
@@ -504,6 +807,22 @@ module controller_tb;
                      test ? "test" : "normal", first_new);
         end
 
+        $display("controller_tb: trim searches");
+        for (int index = 0; index < case_count; index++) begin
+            run_search(index, index == 1, index == 2, cycles);
+            $display("controller_tb: search case %0d (%0d uV, %0d ppm, %0d ppm): codes %0d %0d, CAL_DONE %0d cycles after CAL rose",
+                     index, case_errors[index * 3], case_errors[index * 3 + 1], case_errors[index * 3 + 2],
+                     case_offset_code[index], case_ref_code[index], cycles);
+        end
+        load_trim(20, 40);
+
+        $display("controller_tb: searches ended early");
+        if (case_count > 0) begin
+            end_search(0, 8, 3000, 0);
+            end_search(0, 3, 8100, 0);
+            end_search(0, 10, 5000, 1);
+        end
+
         $display("controller_tb: reset restores the trim codes");
         reset_n = 0;
         #1 expect_trim("in reset", 32, 32);
@@ -532,6 +851,41 @@ module controller_tb;
         launch(at);
         finish_conversion("after reset", 0.44, 1, 32, 32);
         expect_trim("after a conversion", 32, 32);
+
+        $display("controller_tb: reset in mid-search");
+        if (case_count > 0) begin
+            begin_search(0);
+            wait (search_launches >= 4);
+            #3000 reset_n = 0;
+            #10 count_unknown("in reset in mid-search");
+            expect_zero_outputs("in reset in mid-search");
+            #10 reset_n = 1;
+            #1 expect_trim("after reset in mid-search", 32, 32);
+            count_unknown("after reset in mid-search");
+
+            // CAL stays high with CAL_SEL 0, and no search starts again
+            launches = search_launches;
+            repeat (40) begin
+                @(posedge clk);
+                #1 checks++;
+                if (cal_done !== 1'b0) begin
+                    failures++;
+                    $display("FAIL CAL_DONE high at %0t after reset in mid-search", $time);
+                end
+            end
+            checks++;
+            if (search_launches != launches) begin
+                failures++;
+                $display("FAIL %0d search conversions after reset with CAL held high", search_launches - launches);
+            end
+            expect_trim("with CAL held high after reset", 32, 32);
+            search_case = -1;
+            clear_model();
+
+            // Raise CAL again for a whole search
+            run_search(0, 0, 0, cycles);
+            $display("controller_tb: search after reset, CAL_DONE %0d cycles after CAL rose", cycles);
+        end
 
         $display("controller_tb: %0d checks", checks);
         $display("failures = %0d", failures);

@@ -109,16 +109,16 @@ To see the converter work first, `make convert VIN=0.23` converts one input (in 
 | VINP, VINN | input | differential input, common mode 0.9 V, full scale plus and minus 0.8 V |
 | VREFP, VREFN | input | 1.3 V and 0.5 V, at most 1 ohm with 100 nF at the pins |
 | CLK | input | 1 MHz, a conversion takes 10 cycles |
-| RESET_N | input | asynchronous reset, low active, restores both trim codes to 32 and drops a TRIM_LOAD still waiting for its conversion to end |
-| START | input | converts continuously while high |
+| RESET_N | input | asynchronous reset, low active, restores both trim codes to 32, drops a TRIM_LOAD still waiting for its conversion to end and ends the controller's own trim search |
+| START | input | converts continuously while high, ignored while the controller's own trim search runs |
 | CAL | input | test mode: three more RSD cycles and FINE[2:0]. CAL low selects the input |
-| CAL_SEL[1:0] | input | with CAL high: 0 the controller's own trim search (the mid tap T8/T8, where it starts, until the search is built), 1 the mid tap T8/T8, 2 the taps T14/T2, 3 the input, each converting in test mode |
+| CAL_SEL[1:0] | input | with CAL high: 0 the controller's own trim search (see Automatic trim), then the mid tap T8/T8, 1 the mid tap T8/T8, 2 the taps T14/T2, 3 the input, each converting in test mode |
 | TRIM_OFFSET[5:0], TRIM_REF[5:0] | input | trim codes, mid-scale 32 |
 | TRIM_LOAD | input | rising edge captures TRIM_OFFSET and TRIM_REF, with CAL low or high. The codes take effect as described in the trim procedure |
 | CODE[9:0] | output | corrected code, published one cycle after the last decision |
 | FINE[2:0] | output | eighths of an LSB below CODE in test mode |
 | DONE | output | high for one cycle when a new code is published |
-| CAL_DONE | output | end of the controller's own trim search (CAL_SEL 0), held low until that search is built |
+| CAL_DONE | output | high from the end of the controller's own trim search until CAL falls or CAL_SEL leaves 0 |
 | TRIM_OFFSET_Q[5:0], TRIM_REF_Q[5:0] | output | trim codes in use, for the microcontroller to store |
 
 ## Layout
@@ -162,6 +162,29 @@ In continuous conversion (START held high), a change given while a conversion ho
 Allow 2 us between the moment a new selection takes effect and the launch edge of a conversion that must read the new taps, or discard that conversion. The hold capacitors on the converter inputs pull the selected taps when the selection changes, and the taps recover through the main string with a time constant of about 145 ns at slow (`doc/failures/tap-settling.md`). The trim bench sets its pins in reset and just after it, while no conversion runs, about 2 us before its first clock edge.
 
 The trim bench (`python3 -m kunpipe.trim`, the bench `trim` of `signoff/kunpipe.toml`) runs this procedure on the transistor-level converter with 20 mV injected at the input_mux outputs and Ref2's output raised by 3%. It takes two search decisions a round from parallel conversions of every code that those decisions can need, which finds the same codes as the one-step search, and then converts the 8 inputs, both ends of full scale and the mid tap in parallel. `make opposite` runs the same procedure with -20 mV and -3% injected, outside CI (`doc/simulation.md`). Every conversion of the bench fails with its own message if a flash comparator decides against more than 40 mV of overdrive at its strobe.
+
+## Automatic trim
+
+The controller can run both searches of the trim procedure itself. Raise CAL with CAL_SEL at 0. The controller takes the request through a two-stage synchroniser, waits for a conversion in progress to end, and then searches the offset DAC with both inputs on the mid tap T8 and Ref2 at code 32. It then searches the Ref2 trim with the inputs on T14/T2 and the offset code it found. Each search makes the decisions of the procedure above: six trials from the most significant bit down, then the nearer of the final pair, the lower code on a tie. x is taken to 1/8 LSB from CODE and FINE, and the span is measured from x(T8) of the kept offset code as the offset search read it. Every trial is one test-mode conversion, launched on the second rising CLK edge after the inputs or the trim code moved, so the taps and VR2 get 2 us at 1 MHz before the front samples. CODE, FINE and DONE show each of these conversions.
+
+When both codes are in use, CAL_DONE rises and TRIM_OFFSET_Q and TRIM_REF_Q show the codes for the microcontroller to store. They stay in use after CAL falls, until the next TRIM_LOAD edge or reset. A search that refuses all six trials converts code 0 as well, which adds one conversion.
+
+| Event | Rising CLK edge after CAL rises | Time at 1 MHz |
+|---|---|---|
+| search starts, trial codes 32 and 32 in use | 3 | 3 us |
+| first conversion launched | 5 | 5 us |
+| each further conversion launched | 10 after the previous one | 10 us |
+| CAL_DONE rises, 12 conversions | 123 | 123 us |
+| CAL_DONE rises, code 0 read in one or both searches | 133 or 143 | 133 or 143 us |
+
+| Input during the search | Effect |
+|---|---|
+| CAL falls or CAL_SEL leaves 0 | the search ends at the third rising CLK edge after it with CAL_DONE low, no further conversion is launched, and the codes in use then stay |
+| RESET_N low | the search ends with CAL_DONE low and both codes return to 32 |
+| START | ignored |
+| TRIM_LOAD | ignored, the search's codes stay in use until the next TRIM_LOAD edge after the search ends |
+
+CAL held high with CAL_SEL at 0 through reset starts no search. To run the search again, or after such a reset, take CAL low for at least two CLK cycles and raise it again. With CAL high and CAL_SEL at 0 after CAL_DONE, START converts the mid tap in test mode.
 
 ## Files
 
