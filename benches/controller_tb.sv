@@ -531,6 +531,7 @@ module controller_tb;
     // Check each search reading against the Python search's reading of the same code
     task automatic check_search_reading();
         int phase, code_value, other, expected;
+        string name;
         checks++;
         case (sampled_settings[14:12])
             3'b110: begin
@@ -558,20 +559,21 @@ module controller_tb;
                 return;
             end
         endcase
+        name = phase ? "gain" : "offset";
         if (search_seen[phase * 64 + code_value] != 0) begin
             failures++;
-            $display("FAIL %s search converted code %0d again", phase ? "gain" : "offset", code_value);
+            $display("FAIL %s search converted code %0d again", name, code_value);
         end
         search_seen[phase * 64 + code_value]++;
         expected = case_readings[slot(search_case, phase, code_value)];
         if (expected < 0) begin
             failures++;
             $display("FAIL %s search converted code %0d, whose reading the Python search does not use",
-                     phase ? "gain" : "offset", code_value);
+                     name, code_value);
         end else if ({code, fine} !== 13'(expected)) begin
             failures++;
             $display("FAIL %s search reading at code %0d: %0d eighths, the Python model %0d",
-                     phase ? "gain" : "offset", code_value, {code, fine}, expected);
+                     name, code_value, {code, fine}, expected);
         end
     endtask
 
