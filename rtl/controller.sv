@@ -319,9 +319,6 @@ module controller (
 
                 SEARCH_CONVERT: begin
                     if (done) begin
-                        moving    = 1'b0;
-                        finishing = 1'b0;
-
                         // Keep the readings of the latest kept and the latest refused trial,
                         // which at the end are those of the final code and the code above it
                         if (zero_step) begin
