@@ -6,7 +6,7 @@ RTL := rtl/controller.sv rtl/controller_cosim.sv
 LAYOUT := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps test logic layout array-ratios signoff crossings convergence opposite convert clean
+.PHONY: all deps test logic flow layout array-ratios signoff crossings convergence opposite convert clean
 
 all: build/rtl/controller.vvp $(LAYOUT)
 
@@ -36,6 +36,10 @@ array-ratios: build/layout/front_array.gds
 
 logic: build/rtl/controller_tb.vvp
 	vvp -n $<
+
+# Controller through the stock OpenROAD flow on sky130hd, timed at slow and fast once routed
+flow:
+	$(PYTHON) -m kunpipe.flow
 
 test: deps all
 	$(PYTHON) -m pytest -q tests
