@@ -6,7 +6,7 @@ RTL := rtl/controller.sv rtl/controller_cosim.sv
 LAYOUT := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps test logic flow layout array-ratios signoff crossings convergence opposite convert clean
+.PHONY: all deps test logic flow layout array-ratios signoff crossings convergence opposite selftrim powerup plots convert clean
 
 all: build/rtl/controller.vvp $(LAYOUT)
 
@@ -59,6 +59,19 @@ convergence: all
 
 opposite: all
 	signoff sim records/kunpipe.toml opposite --corner tt,slow,fast --out build/signoff/opposite
+
+# The controller's own trim search on the transistor-level converter at typical
+selftrim: all
+	signoff sim records/kunpipe.toml self_trim --corner tt --out build/signoff/selftrim
+
+# Ref2's settling after a supply ramp, for the datasheet
+powerup: all
+	signoff sim records/kunpipe.toml ref2_powerup --corner tt,slow,fast --out build/signoff/powerup
+
+# Datasheet plots from the model bench's parameter files of a sign-off run
+MODEL_RUN ?= build/signoff/kunpipe/spec/model
+plots:
+	$(PYTHON) -m kunpipe.plots --linearity $(MODEL_RUN)/fast/parameters.json --spectrum $(MODEL_RUN)/slow_temp_85/parameters.json --run "$(RUN)"
 
 # One conversion at typical, for example make convert VIN=0.23
 VIN ?= 0.23

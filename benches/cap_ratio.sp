@@ -331,7 +331,12 @@ echo "unit_ratio_pct = $&unit_worst"
 echo "half_ratio_pct = $&half_worst"
 echo "offset_ratio_pct = $&offset_worst"
 
-* Absolute feedback units for the log
+* Absolute feedback units for the log and for kT/C
+let front_unit_ff = 1e15 * (front_feedback[0] + front_feedback[1]) / 2
+let rsd_unit_ff = 1e15 * mean(rsd_feedback)
+echo "front_unit_ff = $&front_unit_ff"
+echo "rsd_unit_ff = $&rsd_unit_ff"
+
 let feedback_ff = front_feedback * 1e15
 let rsd_feedback_ff = rsd_feedback * 1e15
 print feedback_ff rsd_feedback_ff

@@ -59,6 +59,14 @@ let lead2 = (p2_rise - p2e_rise) * 1e9
 let rise_lead_min_ns = min(lead1, lead2)
 let rise_lead_max_ns = max(lead1, lead2)
 
+* early falls after the clock edges, at mid-supply
+* The controller's switch enables must settle inside this delay (flow/controller.sdc).
+meas tran clock_rise when v(clk)=$half rise=1 td=1000n
+meas tran clock_fall when v(clk)=$half fall=1 td=500n
+let after_rise = (p2e_fall - clock_rise) * 1e9
+let after_fall = (p1e_fall - clock_fall) * 1e9
+let early_delay_ns = min(after_rise, after_fall)
+
 * supply over one full period
 meas tran supply_charge integ i(VDDD) from=90n to=1090n
 let supply_ua = -supply_charge / 1u * 1e6
@@ -69,6 +77,7 @@ echo "early_ns = $&early_ns"
 echo "early_max_ns = $&early_max_ns"
 echo "rise_lead_min_ns = $&rise_lead_min_ns"
 echo "rise_lead_max_ns = $&rise_lead_max_ns"
+echo "early_delay_ns = $&early_delay_ns"
 echo "supply_ua = $&supply_ua"
 .endc
 .end

@@ -70,6 +70,14 @@ if segment > segment_worst
   let segment_worst = segment
 end
 let segment_error_pct = segment_worst * 100
+
+* each inner main segment, signed
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+  let upper = $k + 1
+  set upper = "$&upper"
+  let segment_pct = 100 * (v(t$upper) - v(t$k) - coarse) / coarse
+  echo "segment{$k}_pct = $&segment_pct"
+end
 echo "segment_error_pct = $&segment_error_pct"
 let tap_error_mv = worst * 1000
 let t8_v = v(t8)

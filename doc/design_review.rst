@@ -206,7 +206,11 @@ the trim bench's decks where a figure was needed.
      - The front top plates open on the later of P1E and C0N, and a routed controller may delay C0N.
      - degrades margin
      - Strobe margins are measured at the switch gates (TOP, TRK, AT, BT, AA, BA, AF, AR, BR).
-     - ``strobe_margin``; the flow's output-delay constraint (not built yet).
+       The routed controller's enables settled 1.8 to 2.1 ns after their edge at slow, so
+       clockgen delays its phases behind CLK and an early phase falls 2.69 to 5.15 ns after the
+       edge (``doc/failures/enable-settling.md``).
+     - ``strobe_margin``; ``early_delay_ns`` of ``clock_overlap``; the flow's output delay of
+       2.6 ns on every enable and its slack rows (``doc/flow.md``).
    * - R21
      - With the offset injected the other way, the +0.5 V flash comparator called T14/T2 low in
        every gain-search conversion.

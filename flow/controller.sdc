@@ -74,10 +74,11 @@ if {$trim_load_clocked} {
     set_input_delay -clock trim_load -min 0.0 $trim_codes
 }
 
-# Switch enables, settled 0.7 ns after the edge that launches them
-# P1E and P2E fall about 0.7 ns after the CLK edge at slow, and each enable must settle first.
-# Referring the budget to both edges holds every enable, whichever edge launches it, to 0.7 ns.
-set early_phase_fall 0.7
+# Switch enables, settled before the early phases fall
+# clockgen delays the phases behind CLK, and an early phase falls 2.64 ns (fast) to 5.14 ns
+# (slow) after its CLK edge (clock_overlap, early_delay_ns). Each enable is held to the least of
+# these, referred to both edges, so it settles first whichever edge launches it.
+set early_phase_fall 2.6
 set_output_delay -clock clk -max [expr {$half - $early_phase_fall}] $switch_enables
 set_output_delay -clock clk -min 0.0 $switch_enables
 set_output_delay -clock clk -clock_fall -max [expr {$half - $early_phase_fall}] -add_delay $switch_enables

@@ -51,6 +51,11 @@ LOOKAHEAD = 1
 # beside the other benches on the same 8 cores, so more at once only splits the cores further
 WORKERS = 4
 
+# The controller's own search ends by the 143rd rising edge after CAL rises (133 and 123 when
+# neither search converts code 0)
+SEARCH_EDGES = 145
+SELF_PINS = ["cal_done"] + [f"tq{bit}" for bit in range(6)] + [f"rq{bit}" for bit in range(6)]
+
 PINS = ["code9", "code8", "code7", "code6", "code5", "code4", "code3", "code2", "code1", "code0", "fine2", "fine1", "fine0"]
 FLASH = ["q1", "q2", "q3", "q4", "q5", "q6"]
 
@@ -185,12 +190,55 @@ def conversion_deck(header, cells, top, volts, offset_code, ref_code, test, sele
     return "\n".join(lines) + "\n"
 
 
+def self_trim_deck(header, cells, top, solver=SOLVER, vdd=1.8):
+    """The controller's own search from reset, CAL raised after reset with CAL_SEL 0, to CAL_DONE."""
+    deck = conversion_deck(header, cells, top, 0.0, 32, 32, True, 1, solver, vdd)
+    stop = FIRST_EDGE + SEARCH_EDGES * 1e-6 + 10e-9
+    probe = stop - 2e-9
+    kept = [line for line in deck.splitlines()
+            if not line.startswith((".meas", "Vcal", "tran "))]
+    index = kept.index(".control")
+    measures = [f".meas tran {pin} find v({pin}) at={probe:g}" for pin in SELF_PINS]
+    measures.append(f".meas tran cal_done_at when v(cal_done)={vdd / 2:g} rise=1")
+    pins = [level("cal", "{vdd}", 30e-9), *bits("cal_sel", 0, 2)]
+    kept[index:index] = pins + measures
+    kept.insert(kept.index("rusage time totiter"), f"tran {STEP} {stop:g}")
+    return "\n".join(kept) + "\n"
+
+
+def self_trim():
+    """Run the controller's own search on the transistor-level converter and print the codes it loads."""
+    bench = Bench(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                  float(os.environ["SIGNOFF_VDD"]))
+    folder = bench.folder / "self_trim"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "controller.vvp").symlink_to(bench.vvp)
+    print(f"controller's own search at {os.environ.get('SIGNOFF_CORNER', 'no corner')}, injected"
+          f" {INJECTED_OFFSET * 1e3:g} mV and {INJECTED_VR2 * 100:g}%", flush=True)
+    deck = self_trim_deck(bench.header, bench.cells, bench.top, vdd=bench.vdd)
+    try:
+        values = spice.run(deck, folder, SELF_PINS + ["cal_done_at"])
+    except spice.SimulationError as error:
+        print(f"self trim: {error}", flush=True)
+        return 1
+    logic = {key: int(value > bench.vdd / 2) for key, value in values.items() if key in SELF_PINS}
+    if not logic["cal_done"]:
+        print("CAL_DONE is low at the end of the run", flush=True)
+        return 1
+    print(f"self_offset_code = {sum(logic[f'tq{bit}'] << bit for bit in range(6))}")
+    print(f"self_ref_code = {sum(logic[f'rq{bit}'] << bit for bit in range(6))}")
+    print(f"cal_done_us = {values['cal_done_at'] * 1e6:.4g}")
+    return 0
+
+
 class Bench:
     def __init__(self, folder, header, cells, vdd, offset_volts=INJECTED_OFFSET, vr2_share=INJECTED_VR2):
         self.folder = Path(folder)
         self.header = header
         self.cells = cells
         self.vdd = vdd
+        self.offset_volts = offset_volts
+        self.vr2_share = vr2_share
         self.count = 0
         self.lock = threading.Lock()
         self.top = self.folder / "kunpipe_trim.spice"
@@ -255,6 +303,27 @@ def summarize(results):
     }
 
 
+def agreement(transistor_codes, model_codes):
+    """Largest difference between the model's and the transistors' codes at the eight inputs."""
+    if len(transistor_codes) != len(INPUTS) or len(model_codes) != len(INPUTS):
+        raise spice.SimulationError(f"{len(transistor_codes)} transistor and {len(model_codes)} model codes"
+                                    f" for {len(INPUTS)} inputs")
+    return max(abs(int(model) - int(transistor)) for transistor, model in zip(transistor_codes, model_codes))
+
+
+def model_codes(bench, offset_code, ref_code):
+    """The model's codes at the eight inputs, its parameters from nominal block runs at this corner."""
+    from kunpipe import model, model_bench
+
+    print("model agreement: nominal block runs", flush=True)
+    nominal, _ = model_bench.block_runs(bench.folder / "blocks", bench.header, bench.cells, seeded=False)
+    values = model_bench.parameters(nominal, float(os.environ["SIGNOFF_TEMP"]), corner=os.environ.get("SIGNOFF_CORNER"))
+    values["injected_offset_v"] = bench.offset_volts
+    values["injected_ref_pct"] = bench.vr2_share * 100
+    parameters = model.Parameters.from_dict(values)
+    return [int(code) for code in model.codes_at(parameters, INPUTS, offset_code, ref_code)]
+
+
 def trim(bench):
     """Both searches, then the final conversions; returns the figures, or None if a check fails."""
 
@@ -291,7 +360,11 @@ def trim(bench):
         print(f"input {volts:+.2f} V: code {results[f'input{index}']['code']}, ideal {correction.ideal_code(volts)}")
 
     figures = summarize(results)
+    modelled = model_codes(bench, offset_code, ref_code)
+    for volts, code in zip(INPUTS, modelled):
+        print(f"model at {volts:+.2f} V: code {code}")
     figures.update({
+        "model_agree_lsb": agreement([results[f"input{index}"]["code"] for index in range(len(INPUTS))], modelled),
         "offset_code": offset_code,
         "ref_code": ref_code,
         "flash_digit_gain": min(flash_digits),
@@ -323,6 +396,10 @@ def main(arguments):
     # One conversion for a first look, with its input from --at vin=VOLTS
     if arguments == ["--convert"]:
         return convert_once(float(os.environ["SIGNOFF_VIN"]))
+
+    # The controller's own search on transistors is a record outside CI
+    if arguments == ["--self"]:
+        return self_trim()
 
     # The opposite injection is a record outside CI, which the bench runs with --opposite
     sign = -1 if arguments == ["--opposite"] else 1

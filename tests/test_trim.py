@@ -135,3 +135,35 @@ def test_deck_measures_the_flash_at_the_strobe():
     assert ".meas tran strobe_t3 find v(xdut.t3) when v(xdut.fclk)=0.85 rise=1" in deck
     assert ".meas tran strobe_ainn find v(xdut.ainn) when v(xdut.fclk)=0.85 rise=1" in deck
     assert "chgtol" not in deck
+
+
+@pytest.mark.parametrize("model_codes, expected", [
+    ([0, 1, 2, 3, 4, 5, 6, 7], 0),
+    ([2, 1, 2, 3, 4, 5, 6, 6], 2),
+    ([0, 1, 2, 3, 4, 5, 6, 9], 2),
+    ([-3, 1, 2, 3, 4, 5, 6, 7], 3),
+])
+def test_model_agreement_is_the_largest_difference(model_codes, expected):
+    print("comparing model and transistor codes")
+    assert trim.agreement([0, 1, 2, 3, 4, 5, 6, 7], model_codes) == expected
+    assert trim.agreement(model_codes, [0, 1, 2, 3, 4, 5, 6, 7]) == expected
+
+
+def test_model_agreement_needs_every_input():
+    with pytest.raises(spice.SimulationError):
+        trim.agreement([0, 1, 2, 3, 4, 5, 6, 7], [0, 1, 2, 3, 4, 5, 6])
+    with pytest.raises(spice.SimulationError):
+        trim.agreement([], [])
+
+
+def test_self_trim_deck_raises_cal_after_reset_with_cal_sel_0():
+    print("writing the controller's own search deck")
+    deck = trim.self_trim_deck("header.spice", "cells.spice", "top.spice")
+    assert deck.count("\nVcal ") == 1
+    assert "Vcal cal 0 pwl(0 0 3e-08 0 3.1e-08 {vdd})" in deck
+    assert "Vcal_sel1 cal_sel1 0 pwl(0 0 2e-09 0 3e-09 0)" in deck
+    assert "Vcal_sel0 cal_sel0 0 pwl(0 0 2e-09 0 3e-09 0)" in deck
+    assert deck.count("\ntran ") == 1 and "tran 10n 0.00014701" in deck
+    assert ".meas tran rq5 find v(rq5) at=0.000147008" in deck
+    assert ".meas tran cal_done_at when v(cal_done)=0.9 rise=1" in deck
+    assert deck.index(".meas tran cal_done ") < deck.index(".control")

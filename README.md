@@ -161,7 +161,7 @@ In continuous conversion (START held high), a change given while a conversion ho
 
 Allow 2 us between the moment a new selection takes effect and the launch edge of a conversion that must read the new taps, or discard that conversion. The hold capacitors on the converter inputs pull the selected taps when the selection changes, and the taps recover through the main string with a time constant of about 145 ns at slow (`doc/failures/tap-settling.md`). The trim bench sets its pins in reset and just after it, while no conversion runs, about 2 us before its first clock edge.
 
-The trim bench (`python3 -m kunpipe.trim`, the bench `trim` of `signoff/kunpipe.toml`) runs this procedure on the transistor-level converter with 20 mV injected at the input_mux outputs and Ref2's output raised by 3%. It takes two search decisions a round from parallel conversions of every code that those decisions can need, which finds the same codes as the one-step search, and then converts the 8 inputs, both ends of full scale and the mid tap in parallel. `make opposite` runs the same procedure with -20 mV and -3% injected, outside CI (`doc/simulation.md`). Every conversion of the bench fails with its own message if a flash comparator decides against more than 40 mV of overdrive at its strobe.
+The trim bench (`python3 -m kunpipe.trim`, the bench `trim` of `signoff/kunpipe.toml`) runs this procedure on the transistor-level converter with 20 mV injected at the input_mux outputs and Ref2's output raised by 3%. It takes one search decision a round, one conversion each, and then converts the 8 inputs, both ends of full scale and the mid tap in parallel. `make opposite` runs the same procedure with -20 mV and -3% injected, outside CI (`doc/simulation.md`). Every conversion of the bench fails with its own message if a flash comparator decides against more than 40 mV of overdrive at its strobe.
 
 ## Automatic trim
 
@@ -194,9 +194,10 @@ CAL held high with CAL_SEL at 0 through reset starts no search. To run the searc
 | netlist/ | the parents: flash, front MDAC, RSD stage, comparator strobes and the top level |
 | rtl/ | the controller and its ngspice co-simulation wrapper |
 | benches/ | ngspice decks and the controller's Icarus testbench |
-| kunpipe/ | code correction, trim search, trim bench, RSD threshold searches, strobe and hold margins, convergence run, array ratios |
+| kunpipe/ | code correction, trim search, trim bench, RSD threshold searches, strobe and hold margins, convergence run, array ratios, the model of errors and noise with its bench, the controller's flow script, the datasheet plots |
+| flow/ | the controller's OpenROAD design configuration, constraints and timing script |
 | layout/ | the Magic scripts of the drawn cells, fc_ota and front_array, and their picture scripts |
 | signoff/ | the sign-off configurations (the converter, and one for each drawn cell), the specification's limits and the pending list |
-| records/, crossings/ | configurations of the runs kept outside CI: convergence, the opposite-sign trim, one conversion, and the crossings |
-| doc/ | the design review, the crossings, simulation time and solver settings, the layout pictures and a note for each design failure |
+| records/, crossings/ | configurations of the runs kept outside CI: convergence, the opposite-sign trim, the controller's own search on transistors, Ref2's power-up, one conversion, and the crossings |
+| doc/ | the datasheet and its plots, the design review, the crossings, simulation time and solver settings, the controller's flow, the layout pictures and a note for each design failure |
 | tests/ | tests of the Python code, with their inputs in tests/cases/, and the planted faults in tests/faults/ |

@@ -1,6 +1,6 @@
 # Switch enables settle after the early phases fall
 
-The flow's SDC asks every switch enable to settle within 0.7 ns of the CLK edge that launches it, before P1E or P2E falls at the slow corner. On the routed controller of commit b87b64f (`make -s flow`) every enable misses this at slow and meets it at fast by less than 0.1 ns:
+The flow's SDC asked every switch enable to settle within 0.7 ns of the CLK edge that launches it, before P1E or P2E falls at the slow corner. On the routed controller of commit b87b64f (`make -s flow`) every enable misses this at slow and meets it at fast by less than 0.1 ns:
 
 | Enable | Launching edge | Slack at slow (ns) | Slack at fast (ns) |
 |---|---|---|---|
@@ -22,7 +22,4 @@ The worst path at slow (AMP_R from the falling edge) takes 0.77 ns through two l
 
 ## Fix
 
-None yet. The constraint stays as it is. Either of these would remove the miss:
-
-- clockgen delays the fall of P1E and P2E to about 2.5 ns after the edge at slow, and the strobe windows move with it,
-- the controller registers each enable half a cycle early and combines it with the CLK level in one gate at the port, so that only that gate lies between the CLK pin and the switch (the clock then becomes data and needs a constraint of its own).
+clockgen now starts its phases behind `rcdelay l=30` on CLK, 14 kohm into 200 fF, so an early phase falls 2.69 ns (fast) to 5.15 ns (slow) after its CLK edge where it fell 0.50 to 1.06 ns after it (`clock_overlap`, `early_delay_ns`). The SDC holds every enable to 2.6 ns, the least of those, and the routed controller with its own trim search met it with 0.154 ns to spare at the slow library and 1.77 ns at the fast one (`doc/flow.md`). The comparator benches that read their decisions at a fixed time after a clock edge read them 6 ns later than before, so that the strobes, now later by the same delay, still end at least 1 ns before the read.
