@@ -200,7 +200,7 @@ def self_trim_deck(header, cells, top, solver=SOLVER, vdd=1.8):
     index = kept.index(".control")
     measures = [f".meas tran {pin} find v({pin}) at={probe:g}" for pin in SELF_PINS]
     measures.append(f".meas tran cal_done_at when v(cal_done)={vdd / 2:g} rise=1")
-    pins = [level("cal", "{vdd}", 30e-9), *bits("cal_sel", 0, 2)]
+    pins = [level("cal", "{vdd}", 30e-9), *bits("cal_sel", 0, 2), ".save " + " ".join(f"v({pin})" for pin in SELF_PINS)]
     kept[index:index] = pins + measures
     kept.insert(kept.index("rusage time totiter"), f"tran {STEP} {stop:g}")
     return "\n".join(kept) + "\n"

@@ -166,4 +166,5 @@ def test_self_trim_deck_raises_cal_after_reset_with_cal_sel_0():
     assert deck.count("\ntran ") == 1 and "tran 10n 0.00014701" in deck
     assert ".meas tran rq5 find v(rq5) at=0.000147008" in deck
     assert ".meas tran cal_done_at when v(cal_done)=0.9 rise=1" in deck
+    assert ".save v(cal_done) v(tq0) v(tq1) v(tq2) v(tq3) v(tq4) v(tq5) v(rq0)" in deck
     assert deck.index(".meas tran cal_done ") < deck.index(".control")
