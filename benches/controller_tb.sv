@@ -184,6 +184,17 @@ module controller_tb;
         end
     endtask
 
+    task automatic expect_cal_done_low(input int cycles, input string when);
+        repeat (cycles) begin
+            @(posedge clk);
+            #1 checks++;
+            if (cal_done !== 1'b0) begin
+                failures++;
+                $display("FAIL CAL_DONE high at %0t %s", $time, when);
+            end
+        end
+    endtask
+
     task automatic wait_until(input time at);
         if (at > $time) #(at - $time);
     endtask
@@ -686,14 +697,7 @@ module controller_tb;
         codes_at_end = {offset_x, ref_x};
         launches = search_launches;
 
-        repeat (40) begin
-            @(posedge clk);
-            #1 checks++;
-            if (cal_done !== 1'b0) begin
-                failures++;
-                $display("FAIL CAL_DONE high at %0t after the search was ended", $time);
-            end
-        end
+        expect_cal_done_low(40, "after the search was ended");
         checks++;
         if (search_launches != launches || {offset_x, ref_x} !== codes_at_end) begin
             failures++;
@@ -867,14 +871,7 @@ module controller_tb;
 
             // CAL stays high with CAL_SEL 0, and no search starts again
             launches = search_launches;
-            repeat (40) begin
-                @(posedge clk);
-                #1 checks++;
-                if (cal_done !== 1'b0) begin
-                    failures++;
-                    $display("FAIL CAL_DONE high at %0t after reset in mid-search", $time);
-                end
-            end
+            expect_cal_done_low(40, "after reset in mid-search");
             checks++;
             if (search_launches != launches) begin
                 failures++;

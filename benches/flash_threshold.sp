@@ -53,9 +53,9 @@ save v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(fclk)
 
 * Read the decisions 1.5 ns after the strobe has ended
 * The output latches take no input once the strobe has fallen, so later phases cannot change
-* what is read. The first trial runs 22 ns past the clock's fall and sets the stop of the rest
+* what is read. The first trial runs 16 ns past the clock's fall and sets the stop of the rest
 * from its own strobe. A read less than 1 ns after any strobe's end voids the figure.
-let stop = 42e-9
+let stop = 36e-9
 let first = 1
 let read_margin = 1
 let unresolved = 0

@@ -57,12 +57,12 @@ save v(hi) v(lo) v(fq) v(rclk)
 
 * Search each flip point on the front residue within 60 mV of its nominal threshold: set A
 * decides on 2 r0 in c1 P1, set B on 4 r0 in c1 P2, and the final comparator on 2 r0 in c1 P1
-* Each transient stops 21.5 ns after the clock edge that ends the deciding phase, and the
+* Each transient stops 15.5 ns after the clock edge that ends the deciding phase, and the
 * decisions are read there. The output latches take no input once the strobe has fallen.
 * A read less than 1 ns after the strobe's end voids the figure.
 compose nominal values 0.2 (-0.2) 0.2 (-0.2) 0
 compose gain values 2 2 4 4 2
-compose stop values 541.5e-9 541.5e-9 1041.5e-9 1041.5e-9 541.5e-9
+compose stop values 535.5e-9 535.5e-9 1035.5e-9 1035.5e-9 535.5e-9
 compose strobe values 2 2 3 3 2
 let found = nominal * 0
 let read_margin = 1

@@ -70,12 +70,12 @@ set num_threads=1
 save v(hi) v(lo) v(rclk) v(foutp) v(foutn)
 
 * Search D1's flip points within 60 mV of plus and minus 0.2 V, in steps of the input
-* Each transient stops 21.5 ns after the clock rise that ends c0 P2, and the decision is read
+* Each transient stops 15.5 ns after the clock rise that ends c0 P2, and the decision is read
 * there. The threshold is taken on the front residue r0 as the strobe starts to rise, so the
 * front's own gain and offset do not enter it.
 compose nominal values 0.2 (-0.2)
 let found = nominal * 0
-let until = 541.5e-9
+let until = 535.5e-9
 let read_margin = 1
 let unresolved = 0
 let unbracketed = 0

@@ -3,11 +3,7 @@
 .subckt clockgen CLK P1 P2 P1E P2E VDDD VSSD
 
 * clock input
-* The phases start 14 kohm into 200 fF after CLK, 2.6 ns (fast) to 5.1 ns (slow) before an early
-* phase falls, so the controller's enables, a routed flop and its clock tree behind CLK, settle
-* before the sampling plates open.
-XCLKDLY CLK CLKD VDDD VSSD rcdelay l=30
-XCLKBUF CLKD VSSD VSSD VDDD VDDD CLKI sky130_fd_sc_hd__buf_2
+XCLKBUF CLK VSSD VSSD VDDD VDDD CLKI sky130_fd_sc_hd__buf_2
 XCLKINV CLKI VSSD VSSD VDDD VDDD CLKIB sky130_fd_sc_hd__inv_1
 
 * phase latch

@@ -81,14 +81,14 @@ First review
      - Only capacitor matching was budgeted for DNL.
      - misses dnl_yield
      - DNL budget of 0.5 LSB split over front gain, unit ratio and Ref2 residual.
-     - ``dnl_yield`` (model, not built yet), ``ref2_residual``.
+     - ``dnl_yield`` (model), ``ref2_residual``.
    * - R12
      - A trim driven by the controller in one transient would take 56 to 117 minutes a corner.
      - blocks CI
      - Each search step is its own test-mode conversion from the reset state, driven through the
-       trim pins from Python. The bench takes three search decisions a round from parallel
-       conversions, which finds the same codes as the one-step search, and runs the final
-       conversions in parallel.
+       trim pins from Python. The bench takes one search decision a round and runs the final
+       conversions in parallel. The controller's own search runs once on transistors at tt in
+       one transient of 147 us outside CI (``make selftrim``), which took 2360 s of analysis.
      - Trim bench time in the README; CI wall time printed by ``.ci/run``.
 
 Second review
@@ -114,17 +114,20 @@ Second review
      - The gain search compares single readings, so noise enters the gain error 2.7 times magnified,
        and the budget left it out.
      - misses trim_gain at yield
-     - Not built yet: the model must carry the noise, run the search with it and gate gain error
-       after trim.
-     - Listed in ``signoff/pending`` until the model exists.
+     - The model trims every instance with the bench's searches and fresh noise on every reading,
+       and the project row ``model_trim_gain`` gates gain error after trim at 2 LSB in 99% of
+       1000 instances. It misses at fast (92.3%) and at slow at 85 C (98.4%), with VR2 giving
+       375 of the 416 uV rms of input noise at fast (``doc/failures/vr2-noise-gain-trim.md``).
+       The final code from a line through the readings is not built.
+     - ``model_trim_gain``, listed in ``signoff/pending``.
    * - S3
      - No mismatch run measures the capacitor ratios that set DNL, so the model would run on a
        budgeted sigma.
      - misses dnl_yield at yield
      - ``benches/cap_ratio.sp`` draws the front and RSD arrays' unit, half-unit and offset-step
-       ratios, coupling included, from seeded mismatch samples. The model that takes its sigmas
-       is not built yet.
-     - ``unit_ratio_spread`` over 200 samples; ``dnl_yield`` (model, listed in ``signoff/pending``).
+       ratios, coupling included, from seeded mismatch samples. The model bench runs it with 200
+       samples at its corner and takes every ratio's mean and sigma.
+     - ``unit_ratio_spread`` over 200 samples; ``dnl_yield`` (model).
    * - S4
      - Trim codes could not be read out, and nothing chose the tap pair from the pins.
      - blocks production trim
@@ -206,11 +209,12 @@ the trim bench's decks where a figure was needed.
      - The front top plates open on the later of P1E and C0N, and a routed controller may delay C0N.
      - degrades margin
      - Strobe margins are measured at the switch gates (TOP, TRK, AT, BT, AA, BA, AF, AR, BR).
-       The routed controller's enables settled 1.8 to 2.1 ns after their edge at slow, so
-       clockgen delays its phases behind CLK and an early phase falls 2.69 to 5.15 ns after the
-       edge (``doc/failures/enable-settling.md``).
-     - ``strobe_margin``; ``early_delay_ns`` of ``clock_overlap``; the flow's output delay of
-       2.6 ns on every enable and its slack rows (``doc/flow.md``).
+       The flow holds every enable to 0.7 ns after its edge. The routed controller's enables
+       settle 1.8 to 2.1 ns after it at slow and miss by 1.40 ns. A delay of the phases behind
+       CLK met the flow but let a time step skip a D1 regeneration at fast, and was withdrawn
+       (``doc/failures/enable-settling.md``).
+     - ``strobe_margin``; ``early_delay_ns`` of ``clock_overlap``; ``flow_setup_slow``, listed
+       in ``signoff/pending``.
    * - R21
      - With the offset injected the other way, the +0.5 V flash comparator called T14/T2 low in
        every gain-search conversion.
@@ -267,7 +271,7 @@ with other solver options, and of a trim with injected errors and inputs other t
      - figure doubtful
      - The row runs 200 samples. At tt on the extracted array the six unit ratios read 0.050 to
        0.057% and the twelve half units 0.061 to 0.068% (README, Results).
-     - ``unit_ratio_spread``; ``dnl_yield`` takes these sigmas once the model exists.
+     - ``unit_ratio_spread``; ``dnl_yield``, whose model takes these sigmas from its own run.
    * - R25
      - The OTA's layout script routes every net on a track in netlist order, and its differential
        nets have unlike neighbours (up to 15 fF against 1 fF).
@@ -285,9 +289,11 @@ with other solver options, and of a trim with injected errors and inputs other t
      - The noise budget left out the flash and front hold capacitors and the input pair's gate
        capacitance.
      - budget incomplete
-     - Not built yet: the model carries each term from its own .noise runs and kT/C on the real
-       capacitances.
-     - ``sndr`` (model, listed in ``signoff/pending``).
+     - The model carries kT/C of the front and RSD sampling capacitors, as the capacitor-ratio
+       deck reads them, and .noise estimates of the front OTA in its gain-4 network and of VR2
+       under its DAC load. Both .noise runs are larger than budgeted (front OTA 103 uV, VR2
+       288 uV at the input at tt), and the model's SNDR is 59.0 dB at slow at 85 C.
+     - ``sndr`` (model).
    * - R28
      - HOLD and the amplify enables AA and BA switched on the same phase edges, and HOLD fell only
        0.07 to 0.14 ns before AA rose.
@@ -339,9 +345,10 @@ A reading of the changed plan against the landed netlists, logic and benches, wi
      - misses dnl_yield at fast
      - ``front_ota_ac`` takes beta from the closed loop with the extracted OTA's own input
        capacitance. At commit 5e16cfb it read 0.162, 0.175 and 0.147 and A beta 886, 1033 and 441
-       (tt, slow, fast), so fast stays below 800 and the model must show the DNL yield.
+       (tt, slow, fast), so fast stays below 800 and the model must show the DNL yield. The
+       model takes A and beta from that deck and gives 100% DNL yield at every corner.
      - ``front_ota_ac`` prints ``front_beta`` and ``front_loop_gain`` at every corner;
-       ``dnl_yield`` (model, listed in ``signoff/pending``).
+       ``dnl_yield`` (model).
    * - R31
      - The array alone puts 91 fF on each summing node and the OTA's input about 7 fF, so a 100 fF
        budget leaves no room for the wiring.
@@ -364,6 +371,7 @@ A reading of the changed plan against the landed netlists, logic and benches, wi
    * - R33
      - Nothing said what CAL falling or RESET_N does to a running search.
      - undefined state
-     - RESET_N restores both codes to 32 and drops a waiting TRIM_LOAD. The controller's own search
-       is not built yet; when it is, CAL falling or RESET_N ends it with CAL_DONE low.
-     - ``logic`` bench (reset test); the search itself is listed in ``signoff/pending``.
+     - RESET_N restores both codes to 32 and drops a waiting TRIM_LOAD. CAL falling or RESET_N ends
+       the controller's own search with CAL_DONE low, CAL keeping the codes in use and RESET_N
+       restoring 32.
+     - ``logic`` bench (reset test, CAL falling and RESET_N mid-search).

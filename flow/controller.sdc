@@ -75,10 +75,10 @@ if {$trim_load_clocked} {
 }
 
 # Switch enables, settled before the early phases fall
-# clockgen delays the phases behind CLK, and an early phase falls 2.64 ns (fast) to 5.14 ns
-# (slow) after its CLK edge (clock_overlap, early_delay_ns). Each enable is held to the least of
-# these, referred to both edges, so it settles first whichever edge launches it.
-set early_phase_fall 2.6
+# An early phase falls 0.41 ns (fast) to 0.81 ns (slow) after its CLK edge (clock_overlap,
+# early_delay_ns), and the plan counts 0.7 ns. Referring the budget to both edges holds every
+# enable to it, whichever edge launches it.
+set early_phase_fall 0.7
 set_output_delay -clock clk -max [expr {$half - $early_phase_fall}] $switch_enables
 set_output_delay -clock clk -min 0.0 $switch_enables
 set_output_delay -clock clk -clock_fall -max [expr {$half - $early_phase_fall}] -add_delay $switch_enables

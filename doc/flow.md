@@ -23,7 +23,7 @@ The script fails if the flow fails, if a figure is missing or unreadable, or if 
 
 ## Constraints
 
-CLK runs at 1 MHz. The controller's switch enables (C0P, C1P, C0N, RA_AMP1, RB_SMP1, RA_SMPR2, RB_AMP2, AMP_R and RUN_P) gate the sampling switches together with the early phases P1E and P2E. An enable must settle before its early phase falls, or the top plates open late and the strobes sit closer to the opening than the strobe margins count. clockgen starts the phases behind an RC delay on CLK, so an early phase falls 2.69 ns (fast) to 5.15 ns (slow) after its CLK edge (`clock_overlap`, `early_delay_ns`, schematic). The enables are launched on both edges:
+CLK runs at 1 MHz. The controller's switch enables (C0P, C1P, C0N, RA_AMP1, RB_SMP1, RA_SMPR2, RB_AMP2, AMP_R and RUN_P) gate the sampling switches together with the early phases P1E and P2E. An enable must settle before its early phase falls, or the top plates open late and the strobes sit closer to the opening than the strobe margins count. An early phase falls 0.41 ns (fast) to 0.81 ns (slow) after its CLK edge, the earlier of its two edges at mid-supply (`clock_overlap`, `early_delay_ns`, schematic), and the constraint counts 0.7 ns, as the plan does. The enables are launched on both edges:
 
 | Edge | Enables |
 |---|---|
@@ -31,20 +31,22 @@ CLK runs at 1 MHz. The controller's switch enables (C0P, C1P, C0N, RA_AMP1, RB_S
 | falling | C0N, RA_SMPR2, RB_AMP2 |
 | both | AMP_R (RUN_P and not the falling-edge STOP_N) |
 
-The SDC gives every enable an output delay of half a period less 2.6 ns against both edges, so each must settle within 2.6 ns of the edge that launches it, at both library corners. That is the fast corner's early-fall delay, so the check at the slow library is stricter than the circuit needs by about 2.5 ns. The clock's insertion delay inside the controller counts against this budget, because P1E and P2E are derived from the same CLK pin. The ports are found by name pattern (`c0*`, `c1*`, `ra_*`, `rb_*`, `amp_*` and `run_*`).
+The SDC gives every enable an output delay of half a period less 0.7 ns against both edges, so each must settle within 0.7 ns of the edge that launches it. The clock's insertion delay inside the controller counts against this budget, because P1E and P2E are derived from the same CLK pin. The ports are found by name pattern (`c0*`, `c1*`, `ra_*`, `rb_*`, `amp_*` and `run_*`).
 
 The comparator decisions (FLASH, RSD_HI, RSD_LO and FINAL_Q) are strobed inside a window that opens as an early phase falls and closes about 10 ns later. A comparator decides within 5 ns, and the controller reads each decision on the next edge, a phase later. The decisions are therefore constrained to change between 1 and 20 ns after either edge. The host pins are taken as driven on the falling edge and read on the rising one. TRIM_LOAD is a clock of its own for the trim code registers, whose values cross into CLK with a bound of 10 ns and no hold check.
 
 ## Results
 
-The last run gave these figures (`make -s flow` on the controller with its own trim search, before commit, 233 s of wall time and 371 s of CPU with two threads, on a machine with other runs):
+The last run gave these figures (`make -s flow` on the controller of commit 590cb92 with its own trim search, 263 s of wall time and 417 s of CPU with two threads):
 
 | Figure | Value | Limit |
 |---|---|---|
 | violations | 0 | 0 |
-| setup_slack_slow_ns | 0.1541 | at least 0 |
-| hold_slack_slow_ns | 0.4028 | at least 0 |
-| setup_slack_fast_ns | 1.7722 | at least 0 |
-| hold_slack_fast_ns | 0.1749 | at least 0 |
+| setup_slack_slow_ns | -1.7131 | at least 0 |
+| hold_slack_slow_ns | 0.5161 | at least 0 |
+| setup_slack_fast_ns | -0.0964 | at least 0 |
+| hold_slack_fast_ns | 0.1310 | at least 0 |
 
-The worst setup paths at slow are the switch enables. With a budget of 0.7 ns, before clockgen delayed the phases, they missed by up to 1.40 ns (`doc/failures/enable-settling.md`).
+The controller before its own search (commit b87b64f) read -1.4041 and 0.0082 ns of setup slack at slow and fast.
+
+Every setup miss is a switch enable, which settles up to 2.4 ns after its edge at slow against 0.7 ns. Every other setup path has more than 8 ns to spare. `doc/failures/enable-settling.md` gives the cause and the fix that was tried and withdrawn.

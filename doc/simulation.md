@@ -83,6 +83,9 @@ Gear with `xtrtol=5` was run on the 7 cases at fast only, against the same refer
 | Trim bench in `.ci/run` of commit 3fb5787: gear `xtrtol=5`, one search decision a round, conversions ending 10 ns after CODE, hold interlock on `rcdelay` | 42.5 minutes of wall time, 23 conversions a corner; a search step took 2.5 to 3.5 minutes while the other benches ran and about 2 after | 40 minutes of rounds |
 | `rsd_threshold` in the same run | 9.0 to 10.0 CPU-minutes a corner | 15 CPU-minutes a corner |
 | Whole `.ci/run` of commit 3fb5787 on 8 cores, nothing beside it | 2613 s, SIGNOFF OPEN | 60 minutes, aim 30 |
+| Model bench at tt (`signoff sim`) on the tree of commit 46c8100, 311 block runs two at a time beside three helper runs | 10.6 CPU-minutes for its runs, 17 s of it the model's 1000 instances; 5.5 minutes of wall time | 15 CPU-minutes a corner |
+| `make flow`, controller with its own search, two threads, beside other runs | 233 s of wall time, 371 s of CPU | |
+| The controller's own search on transistors at tt (`make selftrim`), one transient of 147 us, gear `xtrtol=5`, beside three to ten other runs | 2360 s of analysis, 448,422 iterations | outside CI |
 
 One whole-converter run holds about 0.85 GB, so the trim's four conversions at once a corner hold about 10 GB at three corners. An earlier run with one conversion per code of a round at three corners, eleven at once, was stopped by the kernel's out-of-memory killer.
 
