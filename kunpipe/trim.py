@@ -54,6 +54,10 @@ WORKERS = 4
 # The controller's own search ends by the 143rd rising edge after CAL rises (133 and 123 when
 # neither search converts code 0)
 SEARCH_EDGES = 145
+
+# CAL rises after three clock edges with it low, because the controller takes a CAL that no edge
+# after reset has seen low as held through reset and starts no search
+SEARCH_CAL = FIRST_EDGE + 2.2e-6
 SELF_PINS = ["cal_done"] + [f"tq{bit}" for bit in range(6)] + [f"rq{bit}" for bit in range(6)]
 
 PINS = ["code9", "code8", "code7", "code6", "code5", "code4", "code3", "code2", "code1", "code0", "fine2", "fine1", "fine0"]
@@ -191,16 +195,16 @@ def conversion_deck(header, cells, top, volts, offset_code, ref_code, test, sele
 
 
 def self_trim_deck(header, cells, top, solver=SOLVER, vdd=1.8):
-    """The controller's own search from reset, CAL raised after reset with CAL_SEL 0, to CAL_DONE."""
+    """The controller's own search, CAL raised with CAL_SEL 0 three clock edges after reset, to CAL_DONE."""
     deck = conversion_deck(header, cells, top, 0.0, 32, 32, True, 1, solver, vdd)
-    stop = FIRST_EDGE + SEARCH_EDGES * 1e-6 + 10e-9
+    stop = SEARCH_CAL + SEARCH_EDGES * 1e-6 + 10e-9
     probe = stop - 2e-9
     kept = [line for line in deck.splitlines()
             if not line.startswith((".meas", "Vcal", "tran "))]
     index = kept.index(".control")
     measures = [f".meas tran {pin} find v({pin}) at={probe:g}" for pin in SELF_PINS]
     measures.append(f".meas tran cal_done_at when v(cal_done)={vdd / 2:g} rise=1")
-    pins = [level("cal", "{vdd}", 30e-9), *bits("cal_sel", 0, 2), ".save " + " ".join(f"v({pin})" for pin in SELF_PINS)]
+    pins = [level("cal", "{vdd}", SEARCH_CAL), *bits("cal_sel", 0, 2), ".save " + " ".join(f"v({pin})" for pin in SELF_PINS)]
     kept[index:index] = pins + measures
     kept.insert(kept.index("rusage time totiter"), f"tran {STEP} {stop:g}")
     return "\n".join(kept) + "\n"
@@ -227,7 +231,7 @@ def self_trim():
         return 1
     print(f"self_offset_code = {sum(logic[f'tq{bit}'] << bit for bit in range(6))}")
     print(f"self_ref_code = {sum(logic[f'rq{bit}'] << bit for bit in range(6))}")
-    print(f"cal_done_us = {values['cal_done_at'] * 1e6:.4g}")
+    print(f"cal_done_us = {(values['cal_done_at'] - SEARCH_CAL) * 1e6:.4g}")
     return 0
 
 

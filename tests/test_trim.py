@@ -160,11 +160,11 @@ def test_self_trim_deck_raises_cal_after_reset_with_cal_sel_0():
     print("writing the controller's own search deck")
     deck = trim.self_trim_deck("header.spice", "cells.spice", "top.spice")
     assert deck.count("\nVcal ") == 1
-    assert "Vcal cal 0 pwl(0 0 3e-08 0 3.1e-08 {vdd})" in deck
+    assert "Vcal cal 0 pwl(0 0 4.2e-06 0 4.201e-06 {vdd})" in deck
     assert "Vcal_sel1 cal_sel1 0 pwl(0 0 2e-09 0 3e-09 0)" in deck
     assert "Vcal_sel0 cal_sel0 0 pwl(0 0 2e-09 0 3e-09 0)" in deck
-    assert deck.count("\ntran ") == 1 and "tran 10n 0.00014701" in deck
-    assert ".meas tran rq5 find v(rq5) at=0.000147008" in deck
+    assert deck.count("\ntran ") == 1 and "tran 10n 0.00014921" in deck
+    assert ".meas tran rq5 find v(rq5) at=0.000149208" in deck
     assert ".meas tran cal_done_at when v(cal_done)=0.9 rise=1" in deck
     assert ".save v(cal_done) v(tq0) v(tq1) v(tq2) v(tq3) v(tq4) v(tq5) v(rq0)" in deck
     assert deck.index(".meas tran cal_done ") < deck.index(".control")

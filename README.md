@@ -28,11 +28,25 @@ RESET_N, START, CAL, CAL_SEL, TRIM_* ---------------------->| cycles, digits, co
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit a8dfbb6, on 2026-12-22, with an empty HOME and nothing else running on the machine. It took 6058 s. Every bench that uses fc_ota or front_array simulated their C-only extraction, and every other block its schematic. Both drawn cells ended SIGNOFF PASS in their own configurations (DRC, LVS and one row each). The converter's configuration ended SIGNOFF FAIL on time alone: the trim bench at tt and slow was still in its final conversions at its 100-minute time-out, and `rsd_threshold`, which started 45 minutes into the run, passed its 40-minute time-out at every corner during its second deck. Both time-outs have been raised since (115 and 80 minutes), and no CI has finished with them. `signoff/pending` lists every other row that the run did not meet.
+The figures below come from `.ci/run` on a clean clone of commit 49710bf, on 2026-12-22, with an empty HOME and one other run beside it for its first 53 minutes (the controller's own search on transistors, `make selftrim`). It took 3619 s. Every bench that uses fc_ota or front_array simulated their C-only extraction, and every other block its schematic. Both drawn cells ended SIGNOFF PASS in their own configurations (DRC, LVS and one row each), and the converter's configuration ended SIGNOFF OPEN: every row that the run did not meet stands in `signoff/pending` with its reason. `doc/datasheet.md` is the user guide, with the trim procedures, offset and gain after trim at each corner, the model's linearity and noise and its plots.
 
-The trim bench at fast in that run found offset code 12 and Ref2 code 10, and left 0.31 LSB of offset, 0.40 LSB of gain error and 1 LSB of largest code error, with a flash digit of 3 in every gain-search conversion. Its tt run on commit 764d104 (`signoff sim`, before the D1 switches and the hold interlock were merged) gave 0.19 LSB, 0.53 LSB and 1 LSB with codes 12 and 12. The D1 searches of `rsd_threshold` finished in the same CI run and read 10.3 mV (tt), 42.0 mV (slow) and 19.0 mV (fast) against the 50 mV row. The `supply` bench of that run printed 137.8 uA at tt (the row), 183.7 uA at fast and 102.5 uA at slow.
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| Largest code error at the 8 inputs after trim (transistors) | 1 LSB | 1 LSB | 1 LSB | 2 LSB |
+| Offset after trim (transistors) | 0.19 LSB | 0.06 LSB | 0.31 LSB | 1 LSB |
+| Gain error after trim (transistors) | 0.00 LSB | 0.53 LSB | 0.53 LSB | 2 LSB |
+| Model against transistors at the 8 inputs | 1 LSB | 1 LSB | 1 LSB | 1.5 LSB at tt |
+| Supply current (transistors) | 138.3 uA | 102.7 uA | 184.2 uA | 240 uA at tt |
+| DNL yield after trim, 1000 instances (model) | 100% | 100% | 100% | 99% |
+| INL yield after trim, 1000 instances (model) | 100% | 100% | 100% | 99% |
+| Gain error within 2 LSB after trim, 1000 instances (model, project row) | 99.3% | 99.8% | 92.3% | 99% |
+| SNDR at -1 dBFS (model) | 59.1 dB | 59.0 dB at 85 C | 57.9 dB | 57 dB at slow, 85 C |
+| `rsd_threshold` (schematic) | 10.3 mV | 42.0 mV | 19.0 mV | 50 mV |
+| Strobe margin, hold gap (schematic) | 4.12, 1.38 ns | 4.57, 2.10 ns | 2.73, 1.02 ns | 1, 0.5 ns |
 
-The 200-sample capacitor-ratio run of that CI (tt, extracted array) gave these sigmas, beside the kit's mismatch coefficient of 0.47% over the square root of the area in um2:
+The trim found offset code 12 at every corner and Ref2 code 12 (tt, slow) and 10 (fast). The controller's flow routes with no violation and no hold miss, and misses setup at both library corners on the switch enables (`doc/flow.md`). The model's gain-error yield misses at fast because of noise on the gain search's single readings, most of it from Ref2 (`doc/failures/vr2-noise-gain-trim.md`).
+
+The 200-sample capacitor-ratio run of the model bench at tt (extracted array) gave these sigmas, beside the kit's mismatch coefficient of 0.47% over the square root of the area in um2:
 
 | Ratio | Measured sigma | From the kit's coefficient |
 |---|---|---|
@@ -43,15 +57,15 @@ All rows of the converter's configuration, as the run printed them (signoff call
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Corrected code at 8 DC inputs within plus and minus 0.75 V, after trim, largest error (transistors, typical) | at most 2 |  | LSB |  |  |  | not measured |
-| Corrected code at 8 DC inputs within plus and minus 0.75 V, after trim, largest error (transistors) | at most 2 |  | LSB |  |  |  | not measured |
-| Offset after trim without averaging, from 20 mV injected at the input and 3% on Ref2 (transistors) | at most 1 |  | LSB |  |  |  | not measured |
-| Gain error after trim without averaging, from 20 mV injected at the input and 3% on Ref2 (transistors) | at most 2 |  | LSB |  |  |  | not measured |
+| Corrected code at 8 DC inputs within plus and minus 0.75 V, after trim, largest error (transistors, typical) | at most 2 | 1 | LSB | tt | 1 | 1 | met on the schematic |
+| Corrected code at 8 DC inputs within plus and minus 0.75 V, after trim, largest error (transistors) | at most 2 | 1 | LSB | tt | 1 | 1 | met on the schematic |
+| Offset after trim without averaging, from 20 mV injected at the input and 3% on Ref2 (transistors) | at most 1 | 0.3125 | LSB | fast | 0.0625 | 0.3125 | met on the schematic |
+| Gain error after trim without averaging, from 20 mV injected at the input and 3% on Ref2 (transistors) | at most 2 | 0.53333 | LSB | slow | 0 | 0.53333 | met on the schematic |
 | Front OTA DC gain (extracted layout) | at least 66 | 69.553 | dB | fast | 69.553 | 75.423 | met on the schematic |
 | Front OTA phase margin in its feedback network (extracted layout) | at least 55 | 86.189 | deg | fast | 86.189 | 87.035 | met on the schematic |
 | Front residue error 400 ns into the amplify phase, from its final value (extracted layout) | at most 2 | 1.3975 | mV | slow | 0.0811 | 1.3975 | met on the schematic |
-| Supply current at 100 kS/s (transistors, typical) | at most 240 | 137.77 | uA | tt | 137.77 | 137.77 | met on the schematic |
-| Supply current at 100 kS/s, stretch (transistors, typical) | at most 160 | 137.77 | uA | tt | 137.77 | 137.77 | met on the schematic (stretch) |
+| Supply current at 100 kS/s (transistors, typical) | at most 240 | 138.25 | uA | tt | 138.25 | 138.25 | met on the schematic |
+| Supply current at 100 kS/s, stretch (transistors, typical) | at most 160 | 138.25 | uA | tt | 138.25 | 138.25 | met on the schematic (stretch) |
 | Front OTA common-mode loop phase margin | at least 45 | 84.594 | deg | slow | 84.594 | 85.38 | met on the schematic |
 | RSD OTA phase margin in its feedback network | at least 45 | 84.139 | deg | fast | 84.139 | 85.162 | met on the schematic |
 | RSD OTA common-mode loop phase margin | at least 45 | 83.972 | deg | slow | 83.972 | 84.752 | met on the schematic |
@@ -61,28 +75,29 @@ All rows of the converter's configuration, as the run printed them (signoff call
 | Natural offset at the converter input, 3 sigma about the mean, so that 20 mV injected stays inside the offset DAC range | at least -8, at most 8 | 7.067 | mV | tt, 3sigma of 30 samples | -5.5208 | 7.067 | met on the schematic |
 | Natural error of VR2 and the gain path, 3 sigma about the mean, so that 3% injected stays inside the Ref2 trim range | at least -1.3, at most 1.3 | 0.85076 | % | tt, 3sigma of 30 samples | -0.84026 | 0.85076 | met on the schematic |
 | Comparator offset, 3 sigma about the mean, inside the flash's 100 mV redundancy | at least -30, at most 30 | -21.508 | mV | tt, 3sigma of 30 samples | -21.508 | 17.025 | met on the schematic |
-| Instances of 1000 with DNL within 0.8 LSB after trim (model) | at least 99 |  | % |  |  |  | not measured |
-| Instances of 1000 with INL within 1.5 LSB after trim (model) | at least 99 |  | % |  |  |  | not measured |
-| SNDR, -1 dBFS sine near 45 kHz, with kT/C noise and .noise estimates (model, slow corner at 85 C) | at least 57 |  | dB |  |  |  | not measured |
-| SNDR, stretch (model, slow corner at 85 C) | at least 59 |  | dB |  |  |  | not measured (stretch) |
-| Model against transistors on the trimmed code at the 8 inputs (typical) | at most 1.5 |  | LSB |  |  |  | not measured |
+| Instances of 1000 with DNL within 0.8 LSB after trim (model) | at least 99 | 100 | % | tt | 100 | 100 | met on the schematic |
+| Instances of 1000 with INL within 1.5 LSB after trim (model) | at least 99 | 100 | % | tt | 100 | 100 | met on the schematic |
+| SNDR, -1 dBFS sine near 45 kHz, with kT/C noise and .noise estimates (model, slow corner at 85 C) | at least 57 | 58.998 | dB | slow temp=85 | 58.998 | 58.998 | met on the schematic |
+| SNDR, stretch (model, slow corner at 85 C) | at least 59 | 58.998 | dB | slow temp=85 | 58.998 | 58.998 | missed on the schematic (stretch) |
+| Model against transistors on the trimmed code at the 8 inputs (typical) | at most 1.5 | 1 | LSB | tt | 1 | 1 | met on the schematic |
 | Self-checking controller bench around the model, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Routing and DRC violations from the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst setup slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Routing and DRC violations from the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack, slow corner, 5% derate | at least 0 | -1.7131 | ns | tt | -1.7131 | -1.7131 | missed |
+| Worst hold slack, slow corner, 5% derate | at least 0 | 0.5161 | ns | tt | 0.5161 | 0.5161 | met |
+| Worst setup slack, fast corner, 5% derate | at least 0 | -0.0964 | ns | tt | -0.0964 | -0.0964 | missed |
+| Worst hold slack, fast corner, 5% derate | at least 0 | 0.131 | ns | tt | 0.131 | 0.131 | met |
 | Ref2 trim step, 0.15% of Vref within -2% and +5%, mean over codes 0 to 32 and 32 to 63 | at least 0.147, at most 0.1575 | 0.15141 | % | fast | 0.15141 | 0.15243 | met on the schematic |
 | VR2 error at the end of each amplify phase under the switched DAC load | at most 0.15 | 0.0632 | mV | tt | 0.0064 | 0.0632 | met on the schematic |
 | Comparator decision at 1 mV overdrive | at most 5 | 1.3743 | ns | slow | 0.596 | 1.3743 | met on the schematic |
 | Largest error of a flash comparator's threshold inside the front end, kickback and timing included | at most 40 | 1.5625 | mV | tt | 1.5625 | 1.5625 | met on the schematic |
-| Largest error of an RSD comparator's threshold inside the stage, from plus or minus 0.2 V | at most 50 |  | mV |  |  |  | not measured |
+| Largest error of an RSD comparator's threshold inside the stage, from plus or minus 0.2 V | at most 50 | 41.969 | mV | slow | 10.338 | 41.969 | met on the schematic |
 | RSD OTA DC gain in its feedback network over plus and minus 0.7 V of output difference | at least 72.4 | 66.312 | dB | fast | 66.312 | 72.83 | missed on the schematic |
-| Smallest margin of a comparator strobe to its window's edges at the switch gates | at least 1 | 2.7303 | ns | fast | 2.7303 | 4.5368 | met on the schematic |
-| Smallest gap at half supply between the RSD summing-node hold and the amplify switches AA and BA at their gates, in either order. 0.5 ns covers the 10 to 90% edges of the two gates of each pair together at the slow corner (at most 0.29 ns), so one switch is off before the other starts to conduct | at least 0.5 | 1.0532 | ns | fast | 1.0532 | 1.3498 | met on the schematic |
+| Smallest margin of a comparator strobe to its window's edges at the switch gates | at least 1 | 2.7258 | ns | fast | 2.7258 | 4.5673 | met on the schematic |
+| Smallest gap at half supply between the RSD summing-node hold and the amplify switches AA and BA at their gates, in either order, less the two time steps in which its edges cross. 0.5 ns covers the 10 to 90% edges of the two gates of each pair together at the slow corner (at most 0.29 ns), so one switch is off before the other starts to conduct | at least 0.5 | 1.0204 | ns | fast | 1.0204 | 2.0966 | met on the schematic |
 | Front DAC unit over the feedback unit, sigma over the mismatch samples | at most 0.06 | 0.056285 | % | tt, sigma of 200 samples | 0.056285 | 0.056285 | met on the schematic |
 | Largest error of the -0.8 and +0.8 V stage residues at the first amplify phase after the supply ramp | at most 20 | 5.7772 | mV | fast | 1.1296 | 5.7772 | met on the schematic |
+| Instances of 1000 with gain error within 2 LSB after trim, noise on every search reading (model) | at least 99 | 92.3 | % | fast | 92.3 | 99.8 | missed on the schematic |
 | input_mux on-resistance over 0.5 to 1.3 V | at most 1000 | 608.41 | ohm | slow | 205.92 | 608.41 | met on the schematic |
 | Non-overlap between P1/P1E and P2/P2E | at least 3 | 4.6581 | ns | fast | 4.6581 | 8.2607 | met on the schematic |
 | Main ladder mid-tap resistance | at most 40000 | 36304 | ohm | slow | 29021 | 36304 | met on the schematic |

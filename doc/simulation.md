@@ -85,13 +85,17 @@ Gear with `xtrtol=5` was run on the 7 cases at fast only, against the same refer
 | Whole `.ci/run` of commit 3fb5787 on 8 cores, nothing beside it | 2613 s, SIGNOFF OPEN | 60 minutes, aim 30 |
 | Model bench at tt (`signoff sim`) on the tree of commit 46c8100, 311 block runs two at a time beside three helper runs | 10.6 CPU-minutes for its runs, 17 s of it the model's 1000 instances; 5.5 minutes of wall time | 15 CPU-minutes a corner |
 | `make flow`, controller with its own search, two threads, beside other runs | 233 s of wall time, 371 s of CPU | |
+| Whole `.ci/run` of commit 49710bf on 8 cores, with the model, the flow and three planted faults, one transient run beside it for 53 minutes | 3619 s, SIGNOFF OPEN: the converter's rows 2910 s, the faults 680 s after them | 60 minutes, aim 30 |
+| Trim bench in the same run | 45 to 48 minutes of wall time, 23 conversions a corner | 40 minutes of rounds |
+| Model bench in the same run, four corner runs together beside the other benches | 12.0 to 12.3 CPU-minutes a corner, about 15 minutes of wall time | 15 CPU-minutes a corner |
+| `rsd_threshold` in the same run | 8.7 to 9.8 CPU-minutes a corner | 15 CPU-minutes a corner |
 | The controller's own search on transistors at tt (`make selftrim`), one transient of 147 us, gear `xtrtol=5`, beside three to ten other runs | 2360 s of analysis, 448,422 iterations | outside CI |
 
 One whole-converter run holds about 0.85 GB, so the trim's four conversions at once a corner hold about 10 GB at three corners. An earlier run with one conversion per code of a round at three corners, eleven at once, was stopped by the kernel's out-of-memory killer.
 
 With 13 to 16 runs sharing the 8 cores in the CI run of a8dfbb6, a trim round of three conversions a corner took 10 to 14 minutes of wall time, against about 5.5 minutes in the tt run with four to seven.
 
-In the CI run of 3fb5787 every bench but the trim had ended about 20 minutes in, and from then on the trim's three searches kept only three of the 8 cores busy until their final conversions. The searches are one after another by the plan (offset, then gain, one conversion a step), so the cores left idle there are where the model and the flow of the next issue can run. The trim's time-out is 90 minutes and that of `rsd_threshold` 40.
+In the CI run of 3fb5787 every bench but the trim had ended about 20 minutes in, and from then on the trim's three searches kept only three of the 8 cores busy until their final conversions. The searches are one after another by the plan (offset, then gain, one conversion a step), so the cores left idle there are where the model and the flow of the next issue can run. The trim's time-out is 90 minutes and that of `rsd_threshold` 40. In the CI run of 49710bf the model bench ran its four corner runs and the flow in the first 16 minutes beside the trim's first rounds, and the planted faults ran only after the trim had ended, so the model bench's rerun for `short_rsd_half` at three corners added 11 minutes at the end.
 
 ## Earlier convergence runs
 
