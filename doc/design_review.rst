@@ -88,7 +88,8 @@ First review
      - Each search step is its own test-mode conversion from the reset state, driven through the
        trim pins from Python. The bench takes one search decision a round and runs the final
        conversions in parallel. The controller's own search runs once on transistors at tt in
-       one transient of 147 us outside CI (``make selftrim``), which took 2360 s of analysis.
+       one transient of 149 us outside CI (``make selftrim``), which took 2351 s of analysis and
+       loaded the codes that the Python search found.
      - Trim bench time in the README; CI wall time printed by ``.ci/run``.
 
 Second review

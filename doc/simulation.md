@@ -89,7 +89,7 @@ Gear with `xtrtol=5` was run on the 7 cases at fast only, against the same refer
 | Trim bench in the same run | 45 to 48 minutes of wall time, 23 conversions a corner | 40 minutes of rounds |
 | Model bench in the same run, four corner runs together beside the other benches | 12.0 to 12.3 CPU-minutes a corner, about 15 minutes of wall time | 15 CPU-minutes a corner |
 | `rsd_threshold` in the same run | 8.7 to 9.8 CPU-minutes a corner | 15 CPU-minutes a corner |
-| The controller's own search on transistors at tt (`make selftrim`), one transient of 147 us, gear `xtrtol=5`, beside three to ten other runs | 2360 s of analysis, 448,422 iterations | outside CI |
+| The controller's own search on transistors at tt (`make selftrim`), one transient of 149 us, gear `xtrtol=5`, beside the three corners of `make opposite` | 2351 s of analysis, 448,481 iterations | outside CI |
 
 One whole-converter run holds about 0.85 GB, so the trim's four conversions at once a corner hold about 10 GB at three corners. An earlier run with one conversion per code of a round at three corners, eleven at once, was stopped by the kernel's out-of-memory killer.
 
@@ -125,12 +125,16 @@ A later run on the circuit of commit 23c3053 tried a looser charge tolerance:
 
 ## Opposite-sign trim
 
-`make opposite` runs the trim bench with -20 mV and -3% injected (the bench `opposite` of `records/kunpipe.toml`, every block on its schematic), outside CI. It gave:
+`make opposite` runs the trim bench with -20 mV and -3% injected (the bench `opposite` of `records/kunpipe.toml`, the front MDAC extracted as in CI), outside CI. On the tree of commit db0b052, whose circuit and controller are those of the CI run of 49710bf, gear with `xtrtol=5`, it gave:
 
-| Corner | Run | Offset code | Ref2 code | Flash digit at T14/T2 | Offset after trim | Gain error after trim | Largest code error |
+| Corner | Offset code | Ref2 code | Flash digit at T14/T2 | Offset after trim | Gain error after trim | Largest code error | Model against transistors |
 |---|---|---|---|---|---|---|---|
-| tt | commit a4d1807 | 51 | 51 | 3 in every conversion | 0.19 LSB | 0.13 LSB | 1 LSB |
-| slow | commit 27b699f | 51 | 51 | 3 in every conversion | 0.31 LSB | 0.27 LSB | 1 LSB |
-| fast | commit 27b699f | 51 | 50 | 3 in every conversion | 0.31 LSB | 0.13 LSB | 1 LSB |
+| tt | 50 | 51 | 3 in every conversion | 0.31 LSB | 0.13 LSB | 1 LSB | 1 LSB |
+| slow | 51 | 51 | 3 in every conversion | 0.19 LSB | 0.27 LSB | 0 LSB | 0 LSB |
+| fast | 50 | 50 | 3 in every conversion | 0.19 LSB | 0.00 LSB | 1 LSB | 0 LSB |
 
-Those runs used gear with `xtrtol=3` and the default chgtol, as the bench does now, on the circuits of their commits, before the threshold fixes and the controller's conversion-boundary rule. They have not been repeated since.
+The earlier runs (commits a4d1807 and 27b699f, gear with `xtrtol=3`) found codes 51/51 at tt and slow and 51/50 at fast, with at most 0.31 LSB of offset, 0.27 LSB of gain error and 1 LSB of code error.
+
+## The controller's own search on transistors
+
+`make selftrim` runs the controller's own search once on the transistor-level converter at tt in one transient of 149 us, with the trim bench's 20 mV and 3% injected, START high from reset and CAL raised with CAL_SEL 0 2.2 us after the first clock edge. On the tree of commit db0b052 (gear with `xtrtol=5`, 2351 s of analysis, 448,481 iterations) it loaded offset code 12 and Ref2 code 12, the codes that the Python search of the trim bench found at tt in the CI run of 49710bf. CAL_DONE rose 128.8 us after CAL, six cycles later than from idle, because the search waited for the conversion that START had running. An earlier run of the same deck raised CAL 30 ns after reset, before any clock edge, and the controller took it as a level held through reset and started no search, as it is meant to.
