@@ -11,18 +11,13 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from kunpipe import spice
+from kunpipe import model, spice, trim
 from kunpipe.rsd_threshold import compose
 
 ROOT = Path(__file__).resolve().parent.parent
 BOLTZMANN = 1.380649e-23
 
-FRONT_UNITS = [f"front_unit{unit}{side}_ratio_pct" for unit in (1, 2, 3) for side in "pn"]
-FRONT_HALVES = [f"front_half{unit}{half}_ratio_pct" for unit in (1, 2, 3) for half in ("pa", "pb", "na", "nb")]
-OFFSET_BITS = [f"front_offset{bit}{side}_ratio_pct" for bit in range(6) for side in "pn"]
-RSD_RATIOS = [f"rsd_{group}_{part}_ratio_pct" for group in "ab"
-              for part in ("unitp", "unitn", "halfpa", "halfpb", "halfna", "halfnb")]
-RATIOS = FRONT_UNITS + FRONT_HALVES + OFFSET_BITS + RSD_RATIOS
+RATIOS = model.RATIO_NAMES
 SEGMENTS = [f"segment{k}_pct" for k in range(1, 15)]
 
 # Mismatch decks and their seeded samples; the nominal run of each gives the mean
@@ -45,10 +40,6 @@ WORKERS = 2
 INSTANCES = 1000
 SEED = 1
 MODEL_FIGURES = ["dnl_yield_pct", "inl_yield_pct", "gain_error_yield_pct", "sndr_db"]
-
-# The trim bench's injected errors, which every instance is trimmed from
-INJECTED_OFFSET = 0.020
-INJECTED_REF_PCT = 3.0
 
 # Front gain 4, then the RSD stage's gain of 2 for each of the seven residues after it
 FRONT_GAIN = 4
@@ -129,8 +120,8 @@ def parameters(nominal, temp_c, spreads=None, corner="no corner"):
     return {
         **spreads,
         "corner": f"{corner} at {temp_c:g} C",
-        "injected_offset_v": INJECTED_OFFSET,
-        "injected_ref_pct": INJECTED_REF_PCT,
+        "injected_offset_v": trim.INJECTED_OFFSET,
+        "injected_ref_pct": trim.INJECTED_VR2 * 100,
         "ratio_mean_pct": {name: nominal["cap_ratio"][name] for name in RATIOS},
         "front_gain_db": nominal["front_ota_ac"]["dc_gain_db"],
         "front_beta": front_beta,
@@ -172,10 +163,10 @@ def block_runs(folder, header, cells, seeded=True):
     for name, (path, expected, count) in SAMPLED.items():
         jobs.append((name, 0, path, expected, header))
         for seed in range(1, count + 1 if seeded else 1):
-            seeded = folder / "headers" / f"{name}_{seed}.spice"
-            seeded.parent.mkdir(parents=True, exist_ok=True)
-            seeded.write_text(mismatch_header(header_text, seed))
-            jobs.append((name, seed, path, expected, str(seeded)))
+            sample_header = folder / "headers" / f"{name}_{seed}.spice"
+            sample_header.parent.mkdir(parents=True, exist_ok=True)
+            sample_header.write_text(mismatch_header(header_text, seed))
+            jobs.append((name, seed, path, expected, str(sample_header)))
     for name, (path, expected) in NOMINAL.items():
         jobs.append((name, 0, path, expected, header))
 
