@@ -64,9 +64,9 @@ opposite: all
 selftrim: all
 	signoff sim records/kunpipe.toml self_trim --corner tt --out build/signoff/selftrim
 
-# Ref2's settling after a supply ramp, for the datasheet
+# Ref2's settling after a supply ramp at trim codes 0, 32 and 63, for the datasheet
 powerup: all
-	signoff sim records/kunpipe.toml ref2_powerup --corner tt,slow,fast --out build/signoff/powerup
+	signoff sim records/kunpipe.toml ref2_powerup --corner tt,slow,fast --at code=0,32,63 --out build/signoff/powerup
 
 # Datasheet plots from the model bench's parameter files of a sign-off run
 MODEL_RUN ?= build/signoff/kunpipe/spec/model

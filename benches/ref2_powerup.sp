@@ -2,6 +2,7 @@
 .option num_threads=1
 .param tramp=1u
 .param tstart=10n
+.csparam ramp_end={tstart + tramp}
 
 * Supplies and references ramp together, references from 1 ohm with 100 nF
 vdda vdda 0 dc {vdd} pwl(0 0 {tstart} 0 {tstart + tramp} {vdd})
@@ -17,8 +18,16 @@ xbias ibias_front ibias_rsd ibias vdda 0 bias
 xfront_bias ibias_front ibias_front vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrsd_bias ibias_rsd ibias_rsd vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* Ref2 at code 32
-xdut vrefp vrefn vr2 0 0 0 0 0 vdda ibias vdda 0 ref2
+* Trim code, given by --at code=N, its bits following the supply
+etrim0 trim0 0 vdda 0 {floor(code/1) - 2*floor(code/2)}
+etrim1 trim1 0 vdda 0 {floor(code/2) - 2*floor(code/4)}
+etrim2 trim2 0 vdda 0 {floor(code/4) - 2*floor(code/8)}
+etrim3 trim3 0 vdda 0 {floor(code/8) - 2*floor(code/16)}
+etrim4 trim4 0 vdda 0 {floor(code/16) - 2*floor(code/32)}
+etrim5 trim5 0 vdda 0 {floor(code/32) - 2*floor(code/64)}
+
+* Ref2
+xdut vrefp vrefn vr2 trim0 trim1 trim2 trim3 trim4 trim5 ibias vdda 0 ref2
 
 * DAC load held on VR2
 vsum summing 0 0.45
@@ -37,13 +46,22 @@ op
 let settled = v(vr2) - v(vrefn)
 set opplot = $curplot
 
-* Ramp, then the last time VR2 is more than 0.15 mV from its settled value
-tran 5n 40u
+* Ramp, then the last time VR2 comes within 0.15 mV of its settled value
+* The trim DAC carries no current until its gate node has come down from VDDA, so away from code 32 VR2 settles tens of us late.
+tran 5n 300u
 let error = abs(v(vr2) - v(vrefn) - {$opplot}.settled)
 meas tran settle_at when error=150u fall=last
-let powerup_us = (settle_at - 10n - 1u) * 1e6
-meas tran final_error find error at=39.9u
+let powerup_us = (settle_at - ramp_end) * 1e6
+
+* Largest error from 2 us after the ramp on
+let after_2us = ramp_end + 2u
+meas tran late_error max error from=$&after_2us to=299.9u
+let error_after_2us_mv = late_error * 1e3
+meas tran final_error find error at=299.9u
+let vr2_settled_mv = {$opplot}.settled * 1e3
+echo "vr2_settled_mv = $&vr2_settled_mv"
 echo "final error $&final_error V"
 echo "powerup_us = $&powerup_us"
+echo "error_after_2us_mv = $&error_after_2us_mv"
 .endc
 .end

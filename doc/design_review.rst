@@ -376,3 +376,24 @@ A reading of the changed plan against the landed netlists, logic and benches, wi
        the controller's own search with CAL_DONE low, CAL keeping the codes in use and RESET_N
        restoring 32.
      - ``logic`` bench (reset test, CAL falling and RESET_N mid-search).
+
+Reports against the datasheet
+-----------------------------
+
+Runs of the whole converter as the datasheet told a user, made outside the project's records.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R35
+     - Restored codes failed conversions soon after power-up while the trim DAC gate sat near VDDA.
+       Codes trimmed at 27 C missed gain error at fast.
+     - misleads
+     - Datasheet: wait 51 us; trim where used.
+     - ``make powerup``, codes 0, 32, 63.

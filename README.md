@@ -113,7 +113,7 @@ make test
 
 To see the converter work first, `make convert VIN=0.23` converts one input (in volts, differential) at typical with mid-scale trim codes on the transistor-level converter and prints the code beside the ideal one. It takes about 2 minutes of CPU.
 
-`.ci/run` does both sign-off and tests from a clean clone, installs what it uses, and prints `signoff/pending`, the list of everything that is not met or not built yet. More make targets run what CI does not: `make convergence` (the solver check), `make opposite` (the trim with -20 mV and -3% injected, at every corner), `make crossings` (`doc/crossings.rst`), `make selftrim` (the controller's own search on the transistor-level converter at typical), `make powerup` (Ref2's settling after a supply ramp) and `make plots` (the datasheet's plots from a sign-off run's model files, with `RUN` naming the run). `doc/simulation.md` records their results, the solver settings and the run times. `make flow` runs the controller's OpenROAD flow alone (`doc/flow.md`).
+`.ci/run` does both sign-off and tests from a clean clone, installs what it uses, and prints `signoff/pending`, the list of everything that is not met or not built yet. More make targets run what CI does not: `make convergence` (the solver check), `make opposite` (the trim with -20 mV and -3% injected, at every corner), `make crossings` (`doc/crossings.rst`), `make selftrim` (the controller's own search on the transistor-level converter at typical), `make powerup` (Ref2's settling after a supply ramp at trim codes 0, 32 and 63, which sets the wait before the first conversion in `doc/datasheet.md`) and `make plots` (the datasheet's plots from a sign-off run's model files, with `RUN` naming the run). `doc/simulation.md` records their results, the solver settings and the run times. `make flow` runs the controller's OpenROAD flow alone (`doc/flow.md`).
 
 ## Ports
 
@@ -134,7 +134,7 @@ To see the converter work first, `make convert VIN=0.23` converts one input (in 
 | FINE[2:0] | output | eighths of an LSB below CODE in test mode |
 | DONE | output | high for one cycle when a new code is published |
 | CAL_DONE | output | high from the end of the controller's own trim search until CAL falls or CAL_SEL leaves 0 |
-| TRIM_OFFSET_Q[5:0], TRIM_REF_Q[5:0] | output | trim codes in use, for the microcontroller to store |
+| TRIM_OFFSET_Q[5:0], TRIM_REF_Q[5:0] | output | trim codes in use, for the microcontroller to store. They hold at the temperature and supply at which the trim ran, so run the trim again where those differ (`doc/datasheet.md`) |
 
 ## Layout
 

@@ -61,11 +61,33 @@ The sign-off corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, -40 C, high resistor
 | FINE[2:0] | output | eighths of an LSB below CODE in test mode |
 | DONE | output | high for one cycle when a new code is published |
 | CAL_DONE | output | high from the end of the controller's own search until CAL falls or CAL_SEL leaves 0 |
-| TRIM_OFFSET_Q[5:0], TRIM_REF_Q[5:0] | output | trim codes in use, for the microcontroller to store |
+| TRIM_OFFSET_Q[5:0], TRIM_REF_Q[5:0] | output | trim codes in use, for the microcontroller to store. They hold at the temperature and supply at which the trim ran, so run the trim again where those differ (Offset and gain after trim) |
 
 ## Power-up
 
-Hold RESET_N low while the supplies ramp. While RESET_N is low, each amplifier's common-mode control node is preset to its bias replica, so the first conversion after reset is already valid. Ref2 settles within 0.15 mV of its final value 1.0 us (tt), 1.5 us (slow) and 0.8 us (fast) after a 1 us supply ramp ends, under its DAC load (`make powerup`, schematic). Allow 2 us after the ramp before the first conversion, which also covers the ladder taps (below).
+Hold RESET_N low while the supplies ramp. While RESET_N is low, each amplifier's common-mode control node is preset to its bias replica, and both trim codes return to 32.
+
+Ref2's trim DAC takes its cell current from a reference loop whose gate node starts near VDDA after a supply ramp and is pulled down by a small tail current across the gates of all the DAC's cells. Until that node has come down, the DAC carries no current, and VR2 keeps its code-32 value whatever code is loaded. At code 32 the DAC's two halves cancel, so this costs little. At any other code, VR2 misses its trimmed value by the whole Ref2 correction until the DAC has started, 37 to 39 mV at codes 0 and 63 (table). Conversions soon after power-up with another code loaded were seen to fail by the whole trim correction until then, in a transistor-level run of the whole converter reported with issue 20 and not repeated for this page.
+
+The table gives the time after a 1 us supply ramp ends from which VR2 stays within 0.15 mV of its final value, and its largest error from 2 us after the ramp on. The code is held on the trim inputs from the start of the ramp, the reference pins are fed from 1 ohm with 100 nF, and VR2 drives the DAC load (`make powerup`, the bench `ref2_powerup` of `records/kunpipe.toml`, on the circuit of commit 27f7b4e, schematic).
+
+| Corner | Ref2 code | Within 0.15 mV for good from | Largest error from 2 us after the ramp |
+|---|---|---|---|
+| tt | 0 | 36.2 us | 39.0 mV |
+| tt | 32 | 1.0 us | 0.13 mV |
+| tt | 63 | 36.3 us | 37.8 mV |
+| slow | 0 | 50.2 us | 39.0 mV |
+| slow | 32 | 49.0 us | 0.17 mV |
+| slow | 63 | 49.5 us | 37.8 mV |
+| fast | 0 | 27.5 us | 38.8 mV |
+| fast | 32 | 0.8 us | 0.13 mV |
+| fast | 63 | 27.5 us | 37.4 mV |
+
+At code 32 and slow, VR2 strays to 0.17 mV from its final value while the DAC starts, so it is within 0.15 mV for good only 49.0 us after the ramp.
+
+Wait at least 51 us after the ramp ends before the first conversion, whatever trim code is loaded: the longest time in the table is 50.2 us (slow, code 0). The 2 us that also cover the ladder taps (below) are enough only at code 32, at tt and fast. Codes restored with TRIM_LOAD can be loaded at any time after reset; convert no sooner than 51 us after the ramp and 2 us after the load.
+
+The controller's own search holds Ref2 at code 32 through its offset search, and launches the first conversion of its gain search 65 us after CAL rises, later than the longest time in the table. You can raise CAL 2 us after the ramp ends. The offset search reads near mid-scale, where VR2's 0.17 mV at slow moves x by about 0.01 LSB or less (an estimate, not simulated).
 
 ## Conversion
 
@@ -120,6 +142,8 @@ The trim bench runs the procedure on the transistor-level converter with 20 mV i
 | slow | 12 | 12 | 0.06 LSB | 0.53 LSB | 1 LSB | 1 LSB |
 | fast | 12 | 10 | 0.31 LSB | 0.53 LSB | 1 LSB | 1 LSB |
 | Limit | | | 1 LSB | 2 LSB | 2 LSB | 1.5 LSB (tt) |
+
+Each row comes from a trim run at that corner, so the figures hold for a trim run at the temperature and supply of use. Codes stored from the controller's own search on the ff process at 27 C and 1.8 V were seen to miss the 2 LSB gain-error limit when kept for use at the fast corner (85 C, 1.9 V), in a transistor-level run reported with issue 20 and not repeated for this page. Run the trim, or the controller's own search, again wherever the temperature or supply differs from those of the stored codes.
 
 The flash digit was 3 in every conversion of the gain search at every corner. With -20 mV and -3% injected instead (`make opposite`, outside CI, on the same circuit), the trim found offset codes 50 and 51 and Ref2 codes 50 and 51, and left at most 0.31 LSB of offset, 0.27 LSB of gain error and 1 LSB of code error at every corner. The model column compares the model's codes at the 8 inputs, with the same trim codes and its parameters from nominal block runs at the corner, against the transistors' codes.
 
