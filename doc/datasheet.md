@@ -87,7 +87,7 @@ At code 32 and slow, VR2 strays to 0.17 mV from its final value while the DAC st
 
 Wait at least 51 us after the ramp ends before the first conversion, whatever trim code is loaded: the longest time in the table is 50.2 us (slow, code 0). The 2 us that also cover the ladder taps (below) are enough only at code 32, at tt and fast. Codes restored with TRIM_LOAD can be loaded at any time after reset; convert no sooner than 51 us after the ramp and 2 us after the load.
 
-The controller's own search holds Ref2 at code 32 through its offset search, and launches the first conversion of its gain search 65 us after CAL rises, later than the longest time in the table. You can raise CAL 2 us after the ramp ends. The offset search reads near mid-scale, where VR2's 0.17 mV at slow moves x by about 0.01 LSB or less (an estimate, not simulated).
+The controller's own search holds Ref2 at code 32 through its offset search, and launches the first conversion of its gain search no sooner than 65 us after CAL rises, later than the longest time in the table. You can raise CAL 2 us after the ramp ends. The offset search reads near mid-scale, where VR2's 0.17 mV at slow moves x by about 0.01 LSB or less (an estimate, not simulated).
 
 ## Conversion
 
